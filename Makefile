@@ -1,0 +1,37 @@
+# Kenseg build
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set)
+endif
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS := module
+
+.PHONY: all netlist layout test clean
+
+all: netlist layout
+
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+# xschem writes no netlist, and still exits 0, when it finds no .xschem folder in HOME,
+# so it runs with a HOME of its own and the output is checked.
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	mkdir -p build/netlist build/home/.xschem
+	rm -f $@
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set lvs_netlist 1; set top_is_subckt 1' -o build/netlist -N $*.spice $< > build/netlist/$*.xschem.txt 2>&1
+	grep -q '^\.subckt $* ' $@
+
+build/gds/%.gds: layout/%.tcl layout/lib/strip.tcl
+	mkdir -p build/gds build/mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.magic.txt 2>&1
+	test -s $@
+
+test:
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,55 @@
+* mod_tran segment module transition delay
+* Defaults for a run by hand; signoff sets vdd, the models and the temperature.
+.param vdd=3.3
+.param vref=2.45 vmid=1.65 inom=2.5u icut=2u
+* The input crosses the segment at the steepest slope of a 0.3 to 3.0 V sine at 10 MHz,
+* 2*pi*10 MHz*1.35 V = 84.8 V/us, from 0.5 V below vrefp to 0.5 V above and back.
+.param slope=84.8e6 span=0.5 hold=10n
+.param ramp={2*span/slope}
+.csparam vref_nom={vref}
+.csparam span_nom={span}
+
+* supplies and output held at mid-rail
+Vdd vdd 0 {vdd}
+Vdc vdd_clamp 0 {vdd}
+Vsc vss_clamp 0 0
+Vout iout 0 {vmid}
+
+* input ramps
+Vcm vrefp 0 {vref}
+Vin vinp 0 PWL(0 {vref-span} {hold} {vref-span} {hold+ramp} {vref+span} {3*hold+ramp} {vref+span} {3*hold+2*ramp} {vref-span} {5*hold+2*ramp} {vref-span})
+
+* bias references at the middle tail code, tail following the bias cell law
+Btail vdd itail I={inom}*pow((temper+273.15)/300.15,1.75)
+Icut vdd icut {icut}
+
+Xdut vinp vrefp iout itail icut vdd_clamp vss_clamp vdd 0 module
+
+.control
+let vlow = vref_nom - span_nom
+let vhigh = vref_nom + span_nom
+set vlow = "$&vlow"
+set vhigh = "$&vhigh"
+
+* find the static crossing of the mid level
+dc vin $vlow $vhigh 0.005
+let isink = -i(vout)
+let mid = (isink[0] + isink[length(isink) - 1])/2
+set mid = "$&mid"
+meas dc vcross when isink=$mid
+let vcross = vcross
+set vcross = "$&vcross"
+
+* time both transitions against the static crossing
+tran 0.05n 80n
+let isink = -i(vout)
+meas tran input_rise when v(vinp)=$vcross rise=1
+meas tran output_rise when isink=$mid rise=1
+meas tran input_fall when v(vinp)=$vcross fall=1
+meas tran output_fall when isink=$mid fall=1
+let delay_rise_ns = (output_rise - input_rise)*1e9
+let delay_fall_ns = (output_fall - input_fall)*1e9
+let delay_ns = max(delay_rise_ns, delay_fall_ns)
+print delay_rise_ns delay_fall_ns delay_ns
+.endc
+.end

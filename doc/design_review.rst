@@ -1,0 +1,96 @@
+Design review
+=============
+
+The converter is built from eight clipped transconductor segments with trim DACs in place of floating gates, a reference ladder fed from the bias cell, and a PTAT-corrected bias cell. Its plan was reviewed against the specification before design work started. Every finding R1 to R13 came with a worked failing case, and the plan was changed to fix it without easing any limit. Cases C1 to C3 came from a second reading of the plan and the specification. They were worked by hand and have not been simulated, so any of them may still prove wrong.
+
+Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Amplifier (Thomsen and Brooke). A module sign-off row covers its finding only while ``signoff run signoff/module.toml`` passes it, and the last line of that run is the record. The severities of C1 to C3 were set from the numbers of each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 32 32 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - high
+     - Every drain node had a pfet diode and an nfet diode in series across 3.3 V. Each node then carries 17 to 35 uA of standing current, the output never clips, and the block draws 720 to 990 uA.
+     - The pair gets pfet diode loads as in Fig. 4 (Section II-C). Copies of I1 and I2 feed two clipping nodes, X and Y, with exactly one mirrored diode each, and a replica-biased clamp takes the other direction.
+     - Module sign-off rows clamp_leak, level_spread and module_current.
+   * - R2
+     - high
+     - After trim the pair curvature is 0.26% of swing at r = 3, against 0.10% in the error budget. At ff and -40 C the trim lowers Itail to about 0.77 of nominal, r falls to 2.3 and the curvature reaches 0.57%.
+     - r is held at 3 or more at the trimmed code at every condition (see R9), and the design point moves to r = 5 with Icut at 2 uA and Itail at 10 uA. The extracted module decides the curvature.
+     - Module sign-off rows curvature and gm_range. The size refusal test is not written yet and comes with ``kenseg size``.
+   * - R3
+     - medium
+     - A ladder from vdd to vss moves its top tap by 142 mV at 3.135 V. That is more than twice the reference DAC range, and about 3% of error after a trim at 3.3 V.
+     - The ladder is fed by iladder from the bias cell, a bandgap voltage over a res_xhigh_po resistor, so every tap is a voltage times a resistor ratio. The tapped ladder of Section III-A is kept, with this feed in place of the supply.
+     - Not covered yet. pwl8 brings the supply_shift stretch row and ladder_margin_mv in its dc bench, and the 3.135 V crossing is run outside CI.
+   * - R4
+     - medium
+     - A self-biased bias core can rest at zero current. The supply row then passes, and the trim divides a zero error by a zero swing.
+     - kbias gets a start-up circuit and a supply-ramp bench with rows on itail and icut. Trim stops with a non-zero exit when the swing is below half of 2 * N * Icut.
+     - Not covered yet. kbias brings the ramp bench, and ``kenseg trim`` the zero-swing input test.
+   * - R5
+     - medium
+     - An opened least significant tail DAC leg only coarsens the step. The trim still lands inside 0.5%, the fault is not caught, and an uncaught fault fails sign-off.
+     - The fault opens that leg, and a module row holds every DAC step to at least half an LSB. An opened higher leg makes the DAC non-monotonic and fails the same row.
+     - Not covered yet. The trim DACs bring the tail_dac module row and the dac_leg_open fault.
+   * - R6
+     - medium
+     - Moving the bias of one follower gives a reference step that follows a square root, 1.6 to 2.5 mV at 27 C and 3.6 mV at 125 C, and only plus and minus 52.6 mV of range at -40 C. The residual error is 0.067% against 0.04% in the budget.
+     - A 7-bit DAC steers a fixed total current between the input and the reference follower. The two followers stand in for the floating voltage source of Section II-B, and their shift difference is odd in the steered current, so the step stays near 1 mV.
+     - Not covered yet. The trim DACs bring the ref_dac module row at -40, 27 and 125 C.
+   * - R7
+     - medium
+     - Minimum-area followers, sources and mirrors give about 22.5 mV of input-referred offset (sigma) per segment. All eight segments then trim inside plus and minus 60 mV with a probability of only 0.94, under the 0.95 of the Monte Carlo row.
+     - The offset budget is 13 mV sigma per segment, which takes about three times the minimum gate area in the followers, the Itail/2 sinks and the output mirrors. The area budget grows to 54,000 um2.
+     - Not covered yet. pwl8 brings the code_headroom and mc_yield rows, and the followers and DACs bring the module offset row.
+   * - R8
+     - high
+     - The CI plan held 55 trims of about 46 s each and two faults that each reran a pwl8 trim. That is about 21 min on two cores before the bandwidth runs, and the 60 min limit would be missed.
+     - Faults are caught on module rows or LVS only. One trim stays below 15 s of CPU after the model load, every bandwidth run below 60 s, and the budget is counted in CPU and wall time.
+     - Not covered yet. ``.ci/run`` prints the wall time of every step, but the trim CPU benchmark comes with ``kenseg trim`` and the whole flow has not been timed on two cores.
+   * - R9
+     - high
+     - The R2 fix asked for r of at least 3 at every tail code. At code 0 the design point gives r = 2.93 at tt and 27 C, so size would refuse it, and with a PTAT Itail r falls to about 2 at -40 C.
+     - The rule and the curvature row apply at the code that the trim reaches at each condition and 8 codes either side, never at codes it cannot reach. The design point moves to r = 5 at the middle code.
+     - Module sign-off row curvature. The refusal test just past and just inside r = 3 comes with ``kenseg size``.
+   * - R10
+     - high
+     - The 46 uA module row and the 506 uA supply budget left out the followers and the Y diode with its output mirror, which carry Itail/2 - Icut twice in a segment saturated high. At 3.3 V input every segment is saturated high and the block draws about 588 uA.
+     - The supply is counted state by state at ss, 125 C and 3.3 V input, which gives 552 uA. The module row is set at 60 uA from its worst state.
+     - Module sign-off row module_current. The pwl8 supply_current row is pending.
+   * - R11
+     - medium
+     - The clamp_leak row read the clamps in the active state, where the Y clamp conducts by design (2 uA at balance). The Y clamp was never read where its own diode conducts.
+     - clamp_na is the larger of the X clamp current in the active and saturated-high states and the Y clamp current in the saturated-high state. The Y clamp is sized for Icut + Itail/2.
+     - Module sign-off row clamp_leak.
+   * - R12
+     - medium
+     - The root term of Vmax is printed with a plus sign (Section II-C). A diode load gives 3.20 V and the printed form 3.70 V, 16% apart, so the 20% prediction test passes and size reports 500 mV of margin for segment 8 where there is none.
+     - Vmax is coded with the sign that a diode-connected load gives, and the code says why. An equations test holds Vmin, Vmax and the follower shift against ngspice operating points within 1%.
+     - Not covered yet. ``kenseg size`` brings the equations test. The module window row measures the margin but does not test the code.
+   * - R13
+     - high
+     - A clamp current read as a device current fails on the extracted netlist, where devices are renumbered. The ngspice error then voids every mod_dc figure and the module sign-off fails.
+     - The clamps draw from their own pins, vdd_clamp and vss_clamp. Benches read pin currents and labelled net voltages only, the ladder margin included.
+     - Module sign-off rows, which all run on the extracted netlist. The ladder margin comes with the pwl8 dc bench.
+   * - C1
+     - high
+     - The dc, bw and hd3 benches run at mid-scale codes. At ss and 125 C the dc bench then sees Itail of 13.3 uA where the trim sets 17.1 uA, and reads 91 uA low, so a block that draws 680 uA when trimmed passes the 600 uA row. At ff and -40 C the bw bench runs near 7.8 uA instead of about 6 uA and reads fast.
+     - Not fixed yet. The suggested fix runs the dc supply figure, bw and hd3 at the codes that trim finds for the same corner and temperature, and fails when those codes are missing.
+     - Not covered yet. The pwl8 dc, bw and hd3 benches bring it, and the case stands in signoff/pending.
+   * - C2
+     - high
+     - A segment's step height is the X mirror current less the Y mirror current, built from paths carrying 2 to 10 uA. With 1% mismatch in each, the step has a sigma of 0.147 uA (3.7%), and neither DAC trims it. After four steps the output is 0.21 uA sigma off the endpoint line, 0.65% of swing against 0.10% in the budget, and moving the references to absorb it costs 17.5 mV sigma on top of the 13 mV offset.
+     - Not fixed yet. Either a per-segment step trim is added, or the mirrors and the reference DAC range are sized for the accumulated error. An eight-segment schematic Monte Carlo must decide before the DACs are drawn.
+     - Not covered yet. The segment module with its DACs and the pwl8 mc_yield and code_headroom rows bring it, and the case stands in signoff/pending.
+   * - C3
+     - medium
+     - The 10 us supply ramp injects about 33 nA through 100 fF into the bias core, which can start a core whose start-up circuit is too weak or disconnected, so the bench passes. A ramp of 10 ms injects 33 pA, and the core can stay at zero current.
+     - Not fixed yet. kbias needs a ramp of at least 10 ms from the zero-current state at every corner and crossing, and a fault that disconnects the start-up circuit and must fail that bench.
+     - Not covered yet. kbias brings it, and the case stands in signoff/pending.

@@ -1,0 +1,555 @@
+# Strip layout library for SKY130 5 V devices
+
+namespace eval strip {
+    # Dimensions in um, all on the 5 nm grid
+    variable rules [dict create \
+        column 0.45 \
+        contact 0.17 \
+        contact_end 0.06 \
+        poly_end 0.2 \
+        gate_gap 0.3 \
+        break_gap 0.3 \
+        gate_contact_max 0.9 \
+        metal_column 0.3 \
+        via1 0.26 \
+        via2 0.28 \
+        track_width 0.3 \
+        track_pitch 0.5 \
+        track_first 0.55 \
+        gate_track_first 0.95 \
+        strip_gap 0.6 \
+        ring_width 0.41 \
+        ring_margin_x 1.0 \
+        ring_margin_y 0.45 \
+        well_margin 0.4 \
+        group_gap 3.0 \
+        channel_gap 0.8 \
+        trunk_width 0.4 \
+        trunk_pitch 0.8 \
+        trunk_length 1.0]
+
+    variable layers [dict create \
+        nfet {diffusion mvndiff gate mvnfet contact mvndc tap mvpsd tap_contact mvpsc} \
+        pfet {diffusion mvpdiff gate mvpfet contact mvpdc tap mvnsd tap_contact mvnsc}]
+
+    variable cell ""
+    variable groups {}
+    variable ports [dict create]
+    variable scale 200
+}
+
+# Start a new cell description
+proc strip::cell {name} {
+    variable cell $name
+    variable groups {}
+    variable ports [dict create]
+    return $name
+}
+
+# Open a guard-ring group of one device type
+#   type   nfet (p-tap ring, body on the substrate) or pfet (own nwell, n-tap ring)
+#   tie    net of the ring, which is also the body of every device in the group
+proc strip::group {type tie} {
+    variable groups
+    variable cell
+    if {$cell eq ""} {
+        error "strip::group: call strip::cell first"
+    }
+    if {$type ni {nfet pfet}} {
+        error "strip::group: type must be nfet or pfet, not $type"
+    }
+    if {$type eq "nfet"} {
+        foreach other $groups {
+            if {[dict get $other type] eq "nfet" && [dict get $other tie] ne $tie} {
+                error "strip::group: nfet groups share the substrate, so every p-tap ring must tie to [dict get $other tie], not $tie"
+            }
+        }
+    }
+    lappend groups [dict create type $type tie $tie strips {}]
+    return [expr {[llength $groups] - 1}]
+}
+
+# Add a strip to the open group
+#   -w         finger width in um
+#   -l         gate length in um
+#   -gates     gate net of each finger, left to right, or | for a diffusion break
+#   -columns   source/drain net of each column, one more than the gate entries
+#   -dummies   dummy fingers at each end, one count or {left right}
+#   -dummygate column ties a dummy gate to its own diffusion net (the dummy
+#              is then fully shorted), rail ties it to the ring net
+proc strip::add {name args} {
+    variable groups
+    if {[llength $groups] == 0} {
+        error "strip::add $name: open a group with strip::group first"
+    }
+    set options [dict merge {-dummies 1 -dummygate column} $args]
+    foreach key {-w -l -gates -columns} {
+        if {![dict exists $options $key]} {
+            error "strip::add $name: $key is missing"
+        }
+    }
+    foreach key [dict keys $options] {
+        if {$key ni {-w -l -gates -columns -dummies -dummygate}} {
+            error "strip::add $name: unknown option $key"
+        }
+    }
+    set width [dict get $options -w]
+    set length [dict get $options -l]
+    set gates [dict get $options -gates]
+    set columns [dict get $options -columns]
+    set dummies [dict get $options -dummies]
+    set dummygate [dict get $options -dummygate]
+
+    # Check the description
+    if {![string is double -strict $width] || $width < 0.42} {
+        error "strip::add $name: -w must be at least 0.42 um"
+    }
+    if {![string is double -strict $length] || $length < 0.5} {
+        error "strip::add $name: -l must be at least 0.5 um"
+    }
+    foreach value [list $width $length] {
+        if {abs($value * 200 - round($value * 200)) > 1e-6} {
+            error "strip::add $name: $value is off the 5 nm grid"
+        }
+    }
+    if {[llength $gates] < 1 || [llength $columns] != [llength $gates] + 1} {
+        error "strip::add $name: [llength $gates] gates need [expr {[llength $gates] + 1}] columns, not [llength $columns]"
+    }
+    set previous |
+    foreach gate [concat $gates |] {
+        if {$gate eq "|" && $previous eq "|"} {
+            error "strip::add $name: a break needs a finger on each side"
+        }
+        set previous $gate
+    }
+    if {[llength $dummies] == 1} {
+        set dummies [list $dummies $dummies]
+    }
+    foreach count $dummies {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "strip::add $name: every end needs at least one dummy"
+        }
+    }
+    if {$dummygate ni {column rail}} {
+        error "strip::add $name: -dummygate must be column or rail"
+    }
+
+    # Append to the open group
+    set index [expr {[llength $groups] - 1}]
+    set group [lindex $groups $index]
+    dict lappend group strips [dict create name $name width $width length $length \
+        gates $gates columns $columns dummies $dummies dummygate $dummygate]
+    lset groups $index $group
+    return $name
+}
+
+# Make a net a port of the cell, labelled on its met3 trunk
+#   -direction  input, output or inout
+#   -use        signal, power or ground
+proc strip::port {net index args} {
+    variable ports
+    set options [dict merge {-direction inout -use signal} $args]
+    if {![string is integer -strict $index] || $index < 1} {
+        error "strip::port $net: index must be a positive integer"
+    }
+    dict for {other entry} $ports {
+        if {$other ne $net && [dict get $entry index] == $index} {
+            error "strip::port $net: index $index is taken by $other"
+        }
+    }
+    dict set ports $net [dict create index $index \
+        direction [dict get $options -direction] use [dict get $options -use]]
+    return $net
+}
+
+# Convert um to Magic internal units
+proc strip::unit {value} {
+    variable scale
+    return [expr {round($value * $scale)}]
+}
+
+# Paint one rectangle given in um
+proc strip::rect {layer x1 y1 x2 y2} {
+    box values [unit $x1] [unit $y1] [unit $x2] [unit $y2]
+    paint $layer
+}
+
+# Square centred on a point
+proc strip::square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc strip::unique {items} {
+    set result {}
+    foreach item $items {
+        if {$item ni $result} {
+            lappend result $item
+        }
+    }
+    return $result
+}
+
+proc strip::rule {name} {
+    variable rules
+    return [dict get $rules $name]
+}
+
+# Expand a strip with its dummies and work out its own geometry
+proc strip::expand {strip tie} {
+    set gates [dict get $strip gates]
+    set columns [dict get $strip columns]
+    lassign [dict get $strip dummies] left right
+    set first [lindex $columns 0]
+    set last [lindex $columns end]
+
+    # Add dummy fingers
+    if {[dict get $strip dummygate] eq "rail"} {
+        set left_gate $tie
+        set right_gate $tie
+    } else {
+        set left_gate $first
+        set right_gate $last
+    }
+    set all_gates [concat [lrepeat $left $left_gate] $gates [lrepeat $right $right_gate]]
+    set all_columns [concat [lrepeat $left $first] $columns [lrepeat $right $last]]
+
+    # Place the columns, a break being a diffusion gap in place of a gate
+    set length [dict get $strip length]
+    set pitch [expr {[rule column] + $length}]
+    set column_left {}
+    set x 0.0
+    foreach gate $all_gates {
+        lappend column_left $x
+        if {$gate eq "|"} {
+            set x [expr {$x + [rule column] + [rule break_gap]}]
+        } else {
+            set x [expr {$x + $pitch}]
+        }
+    }
+    lappend column_left $x
+    set span [expr {$x + [rule column]}]
+    set column_nets [unique $all_columns]
+    set gate_nets [unique [lsearch -all -inline -exact -not $all_gates |]]
+    set below [expr {[rule track_first] + ([llength $column_nets] - 1) * [rule track_pitch] + [rule track_width] / 2.0}]
+    set above [expr {[dict get $strip width] + [rule gate_track_first] \
+        + ([llength $gate_nets] - 1) * [rule track_pitch] + [rule track_width] / 2.0}]
+
+    return [dict merge $strip [dict create all_gates $all_gates all_columns $all_columns \
+        column_left $column_left pitch $pitch span $span column_nets $column_nets gate_nets $gate_nets \
+        below $below above $above]]
+}
+
+# Draw one strip with its diffusion at (x0, y0) and return its tracks
+proc strip::draw_strip {strip type x0 y0} {
+    variable layers
+    set layer [dict get $layers $type]
+    set width [dict get $strip width]
+    set length [dict get $strip length]
+    set column [rule column]
+    set contact [rule contact]
+    set contact_end [rule contact_end]
+    set metal_half [expr {[rule metal_column] / 2.0}]
+    set via1 [rule via1]
+    set top [expr {$y0 + $width}]
+
+    # Place the tracks
+    set track_y [dict create]
+    set count 0
+    foreach net [dict get $strip column_nets] {
+        dict set track_y column $net [expr {$y0 - [rule track_first] - $count * [rule track_pitch]}]
+        incr count
+    }
+    set count 0
+    foreach net [dict get $strip gate_nets] {
+        dict set track_y gate $net [expr {$top + [rule gate_track_first] + $count * [rule track_pitch]}]
+        incr count
+    }
+    set reach [dict create]
+
+    # Paint the diffusion, one piece between breaks
+    set column_left [dict get $strip column_left]
+    set start [lindex $column_left 0]
+    set index 0
+    foreach gate [concat [dict get $strip all_gates] |] {
+        if {$gate eq "|"} {
+            set end [expr {[lindex $column_left $index] + $column}]
+            rect [dict get $layer diffusion] [expr {$x0 + $start}] $y0 [expr {$x0 + $end}] $top
+            set start [lindex $column_left $index+1]
+        }
+        incr index
+    }
+
+    # Paint the gates and their contacts
+    set pad_width [expr {min($length - 0.16, [rule gate_contact_max])}]
+    set pad_bottom [expr {$top + [rule gate_gap]}]
+    set pad_top [expr {$pad_bottom + $contact}]
+    set index 0
+    foreach net [dict get $strip all_gates] {
+        if {$net eq "|"} {
+            incr index
+            continue
+        }
+        set left [expr {$x0 + [lindex $column_left $index] + $column}]
+        set right [expr {$left + $length}]
+        set centre [expr {($left + $right) / 2.0}]
+        set pad_left [expr {$centre - $pad_width / 2.0}]
+        set pad_right [expr {$centre + $pad_width / 2.0}]
+        set y [dict get $track_y gate $net]
+
+        rect [dict get $layer gate] $left $y0 $right $top
+        rect poly $left [expr {$y0 - [rule poly_end]}] $right $y0
+        rect poly $left $top $right [expr {$pad_top + 0.05}]
+        rect locali $pad_left [expr {$pad_bottom - 0.08}] $pad_right [expr {$pad_top + 0.08}]
+        rect pc $pad_left $pad_bottom $pad_right $pad_top
+        rect mcon $pad_left $pad_bottom $pad_right $pad_top
+        rect metal1 [expr {$pad_left - 0.03}] [expr {$pad_bottom - 0.06}] \
+            [expr {$pad_right + 0.03}] [expr {$y + $via1 / 2.0 + 0.03}]
+        square via1 $centre $y $via1
+
+        dict lappend reach gate,$net [expr {$pad_left - 0.03}] [expr {$pad_right + 0.03}]
+        incr index
+    }
+
+    # Paint the source/drain columns
+    set index 0
+    foreach net [dict get $strip all_columns] {
+        set centre [expr {$x0 + [lindex $column_left $index] + $column / 2.0}]
+        set left [expr {$centre - $contact / 2.0}]
+        set right [expr {$centre + $contact / 2.0}]
+        set bottom [expr {$y0 + $contact_end}]
+        set upper [expr {$top - $contact_end}]
+        set y [dict get $track_y column $net]
+
+        rect locali $left [expr {$bottom - 0.08}] $right [expr {$upper + 0.08}]
+        rect [dict get $layer contact] $left $bottom $right $upper
+        rect mcon $left $bottom $right $upper
+        rect metal1 [expr {$centre - $metal_half}] [expr {$y - $via1 / 2.0 - 0.03}] \
+            [expr {$centre + $metal_half}] $top
+        square via1 $centre $y $via1
+
+        dict lappend reach column,$net [expr {$centre - $metal_half}] [expr {$centre + $metal_half}]
+        incr index
+    }
+
+    # Report each track with the x range it must cover
+    set tracks {}
+    foreach side {column gate} {
+        dict for {net y} [dict get $track_y $side] {
+            set span [dict get $reach $side,$net]
+            lappend tracks [list $net $y [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span]]
+        }
+    }
+    return $tracks
+}
+
+# Draw a tap ring around an inner box and return the ring's own track
+proc strip::draw_ring {type x1 y1 x2 y2} {
+    variable layers
+    set layer [dict get $layers $type]
+    set ring [rule ring_width]
+    set inset 0.12
+    set outer [list [expr {$x1 - $ring}] [expr {$y1 - $ring}] [expr {$x2 + $ring}] [expr {$y2 + $ring}]]
+    lassign $outer ox1 oy1 ox2 oy2
+
+    # Paint the four sides
+    set sides [list \
+        [list $ox1 $oy1 $ox2 $y1] \
+        [list $ox1 $y2 $ox2 $oy2] \
+        [list $ox1 $oy1 $x1 $oy2] \
+        [list $x2 $oy1 $ox2 $oy2]]
+    foreach side $sides {
+        rect [dict get $layer tap] {*}$side
+        rect locali {*}$side
+    }
+    set cuts [list \
+        [list [expr {$ox1 + $inset}] [expr {$oy1 + $inset}] [expr {$ox2 - $inset}] [expr {$y1 - $inset}]] \
+        [list [expr {$ox1 + $inset}] [expr {$y2 + $inset}] [expr {$ox2 - $inset}] [expr {$oy2 - $inset}]] \
+        [list [expr {$ox1 + $inset}] [expr {$oy1 + $inset}] [expr {$x1 - $inset}] [expr {$oy2 - $inset}]] \
+        [list [expr {$x2 + $inset}] [expr {$oy1 + $inset}] [expr {$ox2 - $inset}] [expr {$oy2 - $inset}]]]
+    foreach cut $cuts {
+        rect [dict get $layer tap_contact] {*}$cut
+        rect mcon {*}$cut
+    }
+    foreach side $sides {
+        rect metal1 {*}$side
+    }
+
+    # Add the well of a pfet group
+    if {$type eq "pfet"} {
+        set margin [rule well_margin]
+        rect nwell [expr {$ox1 - $margin}] [expr {$oy1 - $margin}] [expr {$ox2 + $margin}] [expr {$oy2 + $margin}]
+    }
+
+    # Drop a via on the lower right corner for the ring's track
+    set x [expr {($x2 + $ox2) / 2.0}]
+    set y [expr {($y1 + $oy1) / 2.0}]
+    square via1 $x $y [rule via1]
+    return [list $x $y [expr {$x - [rule via1] / 2.0 - 0.03}] [expr {$x + [rule via1] / 2.0 + 0.03}]]
+}
+
+# Place, route and write the cell
+proc strip::write {} {
+    variable cell
+    variable groups
+    variable ports
+    variable scale
+
+    if {$cell eq ""} {
+        error "strip::write: no cell was started"
+    }
+    puts "strip: building $cell"
+
+    # Open an empty cell
+    # Create the cell in memory first, so that load never reads a file of the
+    # same name from Magic's search path.
+    units internal
+    snap internal
+    set scale [expr {round(1.0 / [cif scale out])}]
+    if {![cellname list exists $cell]} {
+        cellname create $cell
+    }
+    load $cell
+    box values -10000000 -10000000 10000000 10000000
+    select area
+    delete
+    drc off
+
+    # Draw the groups from the bottom up, rings flush on the channel side
+    set tracks {}
+    set ring_width [rule ring_width]
+    set margin_x [rule ring_margin_x]
+    set margin_y [rule ring_margin_y]
+    set y [expr {$ring_width + [rule well_margin]}]
+    set strip_count 0
+    set finger_count 0
+    foreach group $groups {
+        set type [dict get $group type]
+        set tie [dict get $group tie]
+        if {[llength [dict get $group strips]] == 0} {
+            error "strip::write: a $type group tied to $tie has no strips"
+        }
+        set expanded {}
+        set widest 0.0
+        foreach strip [dict get $group strips] {
+            set strip [expand $strip $tie]
+            lappend expanded $strip
+            set widest [expr {max($widest, [dict get $strip span])}]
+        }
+
+        set inner_bottom $y
+        set inner_left [expr {-$widest - 2 * $margin_x}]
+        set y [expr {$y + $margin_y}]
+        set first 1
+        foreach strip $expanded {
+            if {!$first} {
+                set y [expr {$y + [rule strip_gap]}]
+            }
+            set first 0
+            set x0 [expr {-$margin_x - [dict get $strip span]}]
+            set y0 [expr {$y + [dict get $strip below]}]
+            lappend tracks {*}[draw_strip $strip $type $x0 $y0]
+            set y [expr {$y0 + [dict get $strip above]}]
+            incr strip_count
+            set fingers [llength [lsearch -all -exact -not [dict get $strip all_gates] |]]
+            set breaks [expr {[llength [dict get $strip all_gates]] - $fingers}]
+            incr finger_count $fingers
+            puts [format "strip: %-10s %s W=%g L=%g, %d fingers with dummies, %d breaks, %.2f um wide" \
+                [dict get $strip name] $type [dict get $strip width] [dict get $strip length] \
+                $fingers $breaks [dict get $strip span]]
+        }
+        set inner_top [expr {$y + $margin_y}]
+
+        lassign [draw_ring $type $inner_left $inner_bottom 0.0 $inner_top] x ring_y left right
+        lappend tracks [list $tie $ring_y $left $right]
+        set y [expr {$inner_top + 2 * $ring_width + [rule group_gap]}]
+    }
+
+    # Give a trunk to every port and every net with more than one track
+    set count [dict create]
+    foreach track $tracks {
+        dict incr count [lindex $track 0]
+    }
+    dict for {net entry} $ports {
+        if {![dict exists $count $net]} {
+            error "strip::write: port $net is not on any strip or ring"
+        }
+    }
+    set ordered [lsort -integer -index 0 [lmap {net entry} $ports {list [dict get $entry index] $net}]]
+    set trunk_nets [lmap pair $ordered {lindex $pair 1}]
+    dict for {net tracks_of_net} $count {
+        if {$tracks_of_net > 1 && $net ni $trunk_nets} {
+            lappend trunk_nets $net
+        }
+    }
+    set channel [expr {$ring_width + [rule well_margin] + [rule channel_gap]}]
+    set trunk_x [dict create]
+    set index 0
+    foreach net $trunk_nets {
+        dict set trunk_x $net [expr {$channel + [rule trunk_width] / 2.0 + $index * [rule trunk_pitch]}]
+        incr index
+    }
+
+    # Paint the met2 tracks, reaching into the channel where a trunk waits
+    set half [expr {[rule track_width] / 2.0}]
+    set trunk_span [dict create]
+    set label_box [dict create]
+    foreach track $tracks {
+        lassign $track net y left right
+        set left [expr {$left - 0.05}]
+        set right [expr {$right + 0.05}]
+        if {[dict exists $trunk_x $net]} {
+            set x [dict get $trunk_x $net]
+            set right [expr {max($right, $x + [rule trunk_width] / 2.0 + 0.05)}]
+            square via2 $x $y [rule via2]
+            dict lappend trunk_span $net $y
+        } elseif {![dict exists $label_box $net]} {
+            dict set label_box $net [list metal2 $left [expr {$y - $half}] $right [expr {$y + $half}]]
+        }
+        rect metal2 $left [expr {$y - $half}] $right [expr {$y + $half}]
+    }
+
+    # Paint the met3 trunks
+    set trunk_half [expr {[rule trunk_width] / 2.0}]
+    dict for {net x} $trunk_x {
+        set bottom [expr {[tcl::mathfunc::min {*}[dict get $trunk_span $net]] - 0.2}]
+        set top [expr {[tcl::mathfunc::max {*}[dict get $trunk_span $net]] + 0.2}]
+        if {$top - $bottom < [rule trunk_length]} {
+            set middle [expr {($top + $bottom) / 2.0}]
+            set bottom [expr {$middle - [rule trunk_length] / 2.0}]
+            set top [expr {$middle + [rule trunk_length] / 2.0}]
+        }
+        rect metal3 [expr {$x - $trunk_half}] $bottom [expr {$x + $trunk_half}] $top
+        dict set label_box $net [list metal3 [expr {$x - $trunk_half}] $bottom [expr {$x + $trunk_half}] $top]
+    }
+
+    # Label every net, and make the ports
+    dict for {net where} $label_box {
+        lassign $where layer x1 y1 x2 y2
+        box values [unit $x1] [unit $y1] [unit $x2] [unit $y2]
+        label $net center $layer
+        if {[dict exists $ports $net]} {
+            set entry [dict get $ports $net]
+            # Magic's port command fails when called inside a proc, so run it at global level
+            uplevel #0 [list port make [dict get $entry index]]
+            uplevel #0 [list port class [dict get $entry direction]]
+            uplevel #0 [list port use [dict get $entry use]]
+        }
+    }
+
+    # Write the views
+    select top cell
+    set bounds [box values]
+    set width [expr {([lindex $bounds 2] - [lindex $bounds 0]) / double($scale)}]
+    set height [expr {([lindex $bounds 3] - [lindex $bounds 1]) / double($scale)}]
+    file mkdir build/mag build/gds
+    set here [pwd]
+    cd build/mag
+    save $cell
+    cd $here
+    gds write build/gds/$cell.gds
+    puts [format "strip: %s has %d strips, %d fingers, %d trunks, %.2f x %.2f um (%.0f um2)" \
+        $cell $strip_count $finger_count [llength $trunk_nets] $width $height [expr {$width * $height}]]
+    puts "strip: wrote build/mag/$cell.mag and build/gds/$cell.gds"
+    return [list $width $height]
+}

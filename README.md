@@ -1,0 +1,67 @@
+# Kenseg
+
+Kenseg sizes, lays out, trims and signs off a programmable piecewise-linear voltage-to-current converter on SKY130 (the sky130A kit in `$PDK_ROOT`). The converter follows the segment module and synthesis scheme of A Programmable Piecewise Linear Large-Signal CMOS Amplifier (Thomsen and Brooke, Sections II and III). Each segment is a differential transconductor that compares the input with its own reference and clips its output current at plus and minus Icut, and the segment outputs are summed into one output current. The floating gates of the paper are replaced by two current-steering trim DACs in every segment, one on the tail current and one on the floating reference source.
+
+The first configuration, pwl8, has eight segment modules on nfet_g5v0d10v5 and pfet_g5v0d10v5 devices at 3.3 V and covers 0.3 to 3.0 V of input. A tapped res_xhigh_po ladder sets the segment references, and the bias cell kbias supplies the tail, cutoff and ladder currents. The segment module (cell `module`) is built first, and goes through schematic, layout, extraction and benches before anything is built on it.
+
+The design is driven by a Tcl command, `kenseg`, which runs under tclsh.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcllib | the `kenseg` command and the tests |
+| xschem | netlists from the schematics |
+| Magic | layouts from the generators in layout/, and extraction |
+| Netgen | LVS |
+| KLayout | the kit's DRC deck |
+| ngspice | the benches |
+| signoff | sign-off of every block against its limits |
+| make, patch, rsync | the build, the fault patches and the copy of the locked limits |
+
+tcllib, patch, make and rsync are Debian packages, and `.ci/run` installs them. ngspice, xschem, Magic, Netgen, KLayout and `signoff` are not, and must already be on your PATH. `$PDK_ROOT` must hold the sky130A kit. xschem can exit without a netlist when your home folder has no `.xschem` folder, so create it once with `mkdir -p ~/.xschem`.
+
+`signoff` is the sign-off command that the project needs. It runs DRC, LVS and extraction, simulates the benches on the extracted netlists at every corner, and holds each figure against the limits in signoff/NAME.toml (`signoff help` describes it). Only a last line of SIGNOFF PASS means that a block is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, so the block still has open items. SIGNOFF FAIL and SIGNOFF ERROR are failures. The report of a run is in build/signoff/NAME/report.json.
+
+## Getting started
+
+Build every netlist and layout from source and sign off the segment module:
+
+    make all && signoff run signoff/module.toml
+
+Run the tests:
+
+    make test
+
+`.ci/run` does both, signs off every configuration, prints signoff/pending and the wall time of every step, and fails when a test fails or a sign-off ends in neither SIGNOFF PASS nor SIGNOFF OPEN. It runs `apt-get`, so you need root or sudo.
+
+## Repository
+
+| folder | content |
+|---|---|
+| bin/kenseg | the command |
+| lib/kenseg | the Tcl package, one file per concern |
+| templates/xschem | cell templates with placeholders |
+| designs/NAME | generated views of a configuration |
+| xschem | hand-drawn schematics |
+| layout | Magic Tcl layout generators |
+| benches | ngspice decks and xschem testbenches |
+| signoff | sign-off configurations, copies of the locked limits, and the list of open items (pending) |
+| tests | tcltest suites, with tests/cases for the project's own inputs, tests/fixtures for files taken from elsewhere and tests/faults for fault patches |
+| doc | user guide, datasheet and design review table |
+| .ci | the CI script |
+| build | everything built or run, never committed |
+
+## What cannot be done yet
+
+The converter pwl8 is not built. It has no schematic, layout or benches, so `signoff run signoff/pwl8.toml` ends in SIGNOFF OPEN with every binding row of the specification in signoff/pending. The stretch rows hd3 and arctan_error are printed as not measured.
+
+The bias cell kbias is not built, and has no sign-off configuration yet.
+
+The `kenseg` command is not written, so none of `kenseg size`, `kenseg bench`, `kenseg trim` and `kenseg signoff` works yet. Until it exists, benches run through `signoff run` or `signoff sim`.
+
+The CACE datasheet is not built. It will be written by `kenseg size`, and CACE will then come from PyPI into a Python virtual environment (.venv) that `.ci/run` makes.
+
+Whether any segment needs the pfet-input variant module_p is decided by the placement study, which has not been done.
+
+The faults for a shorted ladder tap, an opened tail DAC leg and swapped beta1 and beta2 in the Vmin code come with the parts that they test, and stand in signoff/pending until then.
