@@ -87,8 +87,8 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
    * - C2
      - high
      - A segment's step height is the X mirror current less the Y mirror current, built from paths carrying 2 to 10 uA. With 1% mismatch in each, the step has a sigma of 0.147 uA (3.7%), and neither DAC trims it. After four steps the output is 0.21 uA sigma off the endpoint line, 0.65% of swing against 0.10% in the budget, and moving the references to absorb it costs 17.5 mV sigma on top of the 13 mV offset.
-     - Not fixed yet. Either a per-segment step trim is added, or the mirrors and the reference DAC range are sized for the accumulated error. An eight-segment schematic Monte Carlo must decide before the DACs are drawn.
-     - Not covered yet. The segment module with its DACs and the pwl8 mc_yield and code_headroom rows bring it, and the case stands in signoff/pending.
+     - Still open. A 24-sample mismatch run of the module schematic (tt, 27 C, mismatch models, seeds 1 to 24, saturated levels read at plus and minus 0.45 V) gave a step of 3.96 uA with a sigma of 0.40 uA (10%), nearly three times the case's estimate, and an output offset at balance of 0.29 uA sigma (about 24 mV at the input). Note that the schematic carries m without mult, so devices with m above 1 were given the mismatch of one finger, which overstates the sigma somewhat. Either a per-segment step trim is added, or the mirrors and the reference DAC range are sized for the accumulated error. An eight-segment Monte Carlo must decide before the DACs are drawn.
+     - Not covered yet. The case stands in signoff/pending. The pwl8 mc_yield and code_headroom rows will cover it.
    * - C3
      - medium
      - The 10 us supply ramp injects about 33 nA through 100 fF into the bias core, which can start a core whose start-up circuit is too weak or disconnected, so the bench passes. A ramp of 10 ms injects 33 pA, and the core can stay at zero current.

@@ -1,9 +1,10 @@
 * ideal segment module for bench tests
 * Sink current clamp(gm*(vinp-vrefp)) between fx_lo and fx_hi, gm scaled by sqrt of the tail reference,
 * a narrow bump of fx_bump inside the active region, a pair window from fx_wlo to fx_whi on vrefp,
-* fixed clamp pin currents and a supply of fx_ibase plus fx_ihigh when vinp is above vrefp.
+* fixed clamp pin currents, a supply of fx_ibase plus fx_ihigh when vinp is above vrefp,
+* and a first-order lag of fx_rise or fx_fall seconds on vinp-vrefp, chosen by the sense of the change.
 .param fx_gm=11.85u fx_hi=2u fx_lo=-2u fx_bump=0 fx_wlo=1.5 fx_whi=3.2
-.param fx_ixclamp=5n fx_iyclamp=7n fx_ibase=30u fx_ihigh=5u
+.param fx_ixclamp=5n fx_iyclamp=7n fx_ibase=30u fx_ihigh=5u fx_rise=1p fx_fall=1p
 .subckt module vinp vrefp iout itail icut vdd_clamp vss_clamp vdd vss
 Rtail itail vss 1k
 Rcut icut vss 1k
@@ -11,7 +12,9 @@ Bgain gain vss V={fx_gm}*sqrt(max(v(itail,vss),0)/2.5m)
 Rgain gain vss 1meg
 Bwin win vss V=(v(vrefp,vss) >= {fx_wlo} && v(vrefp,vss) <= {fx_whi}) ? 1 : 0.5
 Rwin win vss 1meg
-Bout iout vss I=v(win)*(min({fx_hi}, max({fx_lo}, v(gain)*v(vinp,vrefp))) + {fx_bump}*exp(-((v(vinp,vrefp)-0.02)/0.004)^2))
+Blag vss lag I=1p*(v(vinp,vrefp)-v(lag,vss))/(v(vinp,vrefp) > v(lag,vss) ? {fx_rise} : {fx_fall})
+Clag lag vss 1p
+Bout iout vss I=v(win)*(min({fx_hi}, max({fx_lo}, v(gain)*v(lag,vss))) + {fx_bump}*exp(-((v(lag,vss)-0.02)/0.004)^2))
 Bxclamp vdd_clamp vss I={fx_ixclamp}
 Byclamp vdd vss_clamp I={fx_iyclamp}
 Bsupply vdd vss I={fx_ibase} + (v(vinp,vrefp) > 0 ? {fx_ihigh} : 0)

@@ -1,0 +1,113 @@
+# mod_dc measurements on the ideal module
+
+source [file join [file dirname [info script]] benchrun.tcl]
+
+proc dc {overrides} {
+    benchrun::run mod_dc module_ideal $overrides mod_dc.tcl
+}
+proc near {value expected tolerance} {
+    benchrun::near $value $expected $tolerance
+}
+
+# ideal segment
+test mod_dc-ideal {ideal clipped line gives the set figures} -body {
+    set figures [dc {}]
+    list [near [dict get $figures gm_uav] 11.85 0.05] \
+        [near [dict get $figures gm_code0_uav] [expr {11.85 * sqrt(0.65)}] 0.05] \
+        [near [dict get $figures gm_code63_uav] [expr {11.85 * sqrt(1.35)}] 0.05] \
+        [near [dict get $figures icut_hi_ua] 2.0 0.001] \
+        [near [dict get $figures icut_lo_ua] -2.0 0.001] \
+        [near [dict get $figures level_spread_pct] 0.0 0.01] \
+        [expr {[dict get $figures curvature_pct] < 0.005}] \
+        [near [dict get $figures clamp_na] 7.0 0.01] \
+        [near [dict get $figures window_margin_mv] 750 2] \
+        [near [dict get $figures idd_ua] 40.387 0.01]
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+# levels, both orders and just past the row
+test mod_dc-level-high {high level larger than low} -body {
+    set figures [dc {fx_hi 2.05u}]
+    list [near [dict get $figures icut_hi_ua] 2.05 0.001] [near [dict get $figures level_spread_pct] 2.5 0.01]
+} -result {1 1}
+test mod_dc-level-low {low level larger than high} -body {
+    set figures [dc {fx_lo -2.05u}]
+    list [near [dict get $figures icut_lo_ua] -2.05 0.001] [near [dict get $figures level_spread_pct] 2.5 0.01]
+} -result {1 1}
+test mod_dc-level-past {spread just past 2 percent} -body {
+    set figures [dc {fx_hi 2.041u}]
+    expr {[dict get $figures level_spread_pct] > 2.0 && [near [dict get $figures level_spread_pct] 2.05 0.01]}
+} -result 1
+
+# curvature: a narrow bump of height b leaves b/2 after the minimax fit
+test mod_dc-curvature-past {bump just past 0.10 percent} -body {
+    set figures [dc {fx_bump 66n}]
+    near [dict get $figures curvature_pct] [expr {100 * 33e-9 / 32e-6}] 0.002
+} -result 1
+test mod_dc-curvature-inside {bump just inside 0.10 percent} -body {
+    set figures [dc {fx_bump 62n}]
+    expr {[dict get $figures curvature_pct] < 0.10 && [near [dict get $figures curvature_pct] [expr {100 * 31e-9 / 32e-6}] 0.002]}
+} -result 1
+
+# clamp currents, the larger one picked in both orders
+test mod_dc-clamp-x {x clamp larger} -body {
+    near [dict get [dc {fx_ixclamp 25n fx_iyclamp 3n}] clamp_na] 25 0.01
+} -result 1
+test mod_dc-clamp-y {y clamp larger} -body {
+    near [dict get [dc {fx_ixclamp 3n fx_iyclamp 25n}] clamp_na] 25 0.01
+} -result 1
+test mod_dc-clamp-past {clamp just past 20 nA} -body {
+    near [dict get [dc {fx_ixclamp 21n fx_iyclamp 0}] clamp_na] 21 0.01
+} -result 1
+
+# pair window, nearer edge below and above
+test mod_dc-window-low {lower edge nearer} -body {
+    near [dict get [dc {fx_wlo 1.9 fx_whi 3.1}] window_margin_mv] 550 2
+} -result 1
+test mod_dc-window-high {upper edge nearer} -body {
+    near [dict get [dc {fx_wlo 1.8 fx_whi 2.95}] window_margin_mv] 500 2
+} -result 1
+# The window sweep has 10 mV steps and a sharp edge is placed at the last good point,
+# so a true margin of 45 mV reads between 35 and 45 mV.
+test mod_dc-window-past {margin just under 50 mV} -body {
+    set margin [dict get [dc {fx_whi 2.495}] window_margin_mv]
+    expr {$margin < 50 && $margin >= 35}
+} -result 1
+
+# gm and the target tail setting
+test mod_dc-gm-low {low gm asks for more tail current} -body {
+    set figures [dc {fx_gm 10u}]
+    list [near [dict get $figures gm_uav] 10.0 0.05] [near [dict get $figures tail_scale] [expr {(11.85 / 10.0) ** 2}] 0.01]
+} -result {1 1}
+
+# supply just past 60 uA in the high state
+test mod_dc-supply-past {supply just past 60 uA} -body {
+    set figures [dc {fx_ibase 50.113u}]
+    list [near [dict get $figures idd_ua] 60.5 0.01] [near [dict get $figures idd_lo_ua] 55.5 0.01]
+} -result {1 1}
+
+# missing and garbled input
+test mod_dc-dead {a module with no gain fails} -body {
+    dc {fx_gm 0}
+} -returnCodes error -match glob -result *
+
+proc post_on {setup} {
+    set folder [file join $benchrun::root build tests garbled]
+    file delete -force $folder
+    file mkdir $folder
+    foreach {name text} $setup {
+        set handle [open [file join $folder $name] w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    benchrun::exec_log $folder tclsh [file join $benchrun::root benches mod_dc.tcl] .
+}
+test mod_dc-missing {missing tables fail} -body {
+    post_on {mod_dc_setup.txt "icut 2e-6\nvref 2.45\nhalf 0.17\n"}
+} -returnCodes error -match glob -result {*missing table*}
+test mod_dc-garbled {a garbled table fails} -body {
+    set table " v-sweep isink ixclamp iyclamp idd\n-0.5 -2e-6 0 0 1e-5\n0.0 abc 0 0 1e-5\n0.5 2e-6 0 0 1e-5\n"
+    post_on [list mod_dc_setup.txt "icut 2e-6\nvref 2.45\nhalf 0.17\n" mod_dc_minus $table mod_dc_target $table mod_dc_plus $table]
+} -returnCodes error -match glob -result {*holds 'abc'*}
+test mod_dc-empty-setup {an empty setup fails} -body {
+    post_on {mod_dc_setup.txt ""}
+} -returnCodes error -match glob -result {*no number for icut*}
