@@ -4,83 +4,94 @@ source layout/lib/strip.tcl
 
 strip::cell module
 
-# Tail and Itail/2 sinks, MTD in the centre
+# Open the nfet group on the substrate
 strip::group nfet vss
+
+# Place the tail and Itail/2 sinks, MTD in the centre
 strip::add sinks -w 2 -l 4 \
     -gates {itail itail itail itail | itail itail | itail itail itail} \
     -columns {ky vss tb vss kx ta vss kx vss tb vss ky}
 
-# Cascodes on vcn, in the order of the sinks
-strip::add ncascodes -w 4 -l 1 \
+# Place the vcn cascodes in the order of the sinks, and the vcn diode
+strip::add tail_cascodes -w 4 -l 1 \
     -gates {vcn | vcn | vcn vcn | vcn | vcn | vcn | vcn vcn | vcn | vcn} \
-    -columns {xa x y ky tb cs tb kx x itail ta x kx tb cs tb ky y xb iout}
+    -columns {xa x y ky tb cs tb kx x itail ta x kx tb cs tb ky y iout xb}
+strip::add vcn_diode -w 1 -l 6 -gates {vcn} -columns {vss vcn} -place left
 
-# Input pair ABBA, sources on the outer columns
-strip::group nfet vss
-strip::add pair -w 1.225 -l 4 \
+# Place MXD beside MXO
+# A fault patch doubles MXO by setting this to 2, so keep it on a line of its own.
+set mxo_fingers 1
+set columns {xa vss}
+for {set finger 1} {$finger <= $mxo_fingers} {incr finger} {
+    lappend columns [lindex {vss xb} [expr {$finger % 2}]]
+}
+strip::add xmirror -w 1 -l 2 -gates [lrepeat [expr {$mxo_fingers + 1}] x] -columns $columns
+
+# Place the input pair ABBA, sources on the outer columns
+# Each finger is half of the W that M1 and M2 have in the schematic.
+set pair_finger 1.35
+strip::add pair -w $pair_finger -l 4 \
     -gates {vinp | vrefp vrefp | vinp} \
-    -columns {cs d1 d2 cs d2 d1 cs}
+    -columns {cs d1 d2 cs d2 d1 cs} \
+    -place left
 
-# Icut sinks
+# Place the Icut sinks and the vby sink
 strip::add icut_sinks -w 2 -l 4 \
     -gates {icut icut | icut} \
     -columns {pc vss icut vss vcp}
+strip::add vby_sink -w 0.5 -l 8 -gates {icut} -columns {vss vby} -place left
 
-# X mirror, MXD beside MXO, then the MXK1 diodes
-# A fault patch doubles MXO by setting this to 2, so keep it on a line of its own.
-set mxo_fingers 1
-set gates {x}
-set columns {xa vss}
-for {set finger 0} {$finger < $mxo_fingers} {incr finger} {
-    lappend gates x
-    lappend columns [lindex {xb vss} [expr {$finger % 2}]]
-}
-strip::add xmirror -w 2 -l 2 \
-    -gates [concat $gates | {xr xr xr xr}] \
-    -columns [concat $columns {vss xr vss xr vss}]
-
-# X clamp and its replica
+# Place the X clamp with MXK2, and the MXK1 diodes
 strip::add xclamp -w 1 -l 1 \
     -gates {vbx vbx vbx vbx | vbx} \
     -columns {xr vbx xr vbx xr x vdd_clamp}
+strip::add xclamp_diodes -w 1 -l 2 \
+    -gates {xr xr xr xr xr xr xr xr} \
+    -columns {vss xr vss xr vss xr vss xr vss} \
+    -place left
 
-# Bias diodes
-strip::add vcn_diode -w 1 -l 6 -gates {vcn} -columns {vss vcn}
-strip::add vby_sink -w 0.5 -l 8 -gates {icut} -columns {vss vby}
-
-# Loads and their copies, mirrored about the centre
+# Open the pfet group in the vdd well
 strip::group pfet vdd
-strip::add loads -w 4 -l 2 \
-    -gates {d1 d1 | d2 d2} \
-    -columns {ca vdd la lb vdd cb}
 
-# Y mirror, MYD beside MYO, then the MYK1 diodes
-strip::add ymirror -w 4 -l 2 \
-    -gates {y y | yr yr yr yr yr yr yr yr} \
-    -columns {ya vdd yb vdd yr vdd yr vdd yr vdd yr vdd}
-
-# Cascodes on vcp
-strip::add pcascodes -w 4 -l 1 \
-    -gates {vcp | vcp | vcp | vcp vcp | vcp} \
-    -columns {x ca la d1 d2 lb cb y ya yb iout}
-
-# Icut sources, MPD in the middle
-strip::group pfet vdd
+# Place the Icut source cascodes, and the sources with MPD in the middle
+strip::add source_cascodes -w 2 -l 1 \
+    -gates {vcp | vcp | vcp | vcp | vcp} \
+    -columns {sxa x soa iout pc pa sba vcn y sya}
 strip::add sources -w 2 -l 4 \
     -gates {pc pc | pc pc | pc} \
-    -columns {sxa vdd soa pa vdd sba vdd sya}
+    -columns {sxa vdd soa pa vdd sba vdd sya} \
+    -place left
 
-# Source cascodes, Y clamp and its replica
-strip::add scascodes -w 2 -l 1 \
-    -gates {vcp | vcp | vcp | vcp | vcp vby | vby vby vby vby vby vby vby vby} \
-    -columns {x sxa soa iout pc pa sba vcn sya y vss_clamp yr vby yr vby yr vby yr vby yr}
+# Place the load cascodes, the loads and copies mirrored about the centre, and MYK2
+strip::add load_cascodes -w 8 -l 1 \
+    -gates {vcp | vcp | vcp | vcp} \
+    -columns {ca x la d1 d2 lb y cb}
+strip::add loads -w 4 -l 2 \
+    -gates {d1 d1 | d2 d2} \
+    -columns {ca vdd la lb vdd cb} \
+    -place left
+strip::add yclamp_bias -w 2 -l 1 \
+    -gates {vby vby vby vby vby vby vby vby} \
+    -columns {yr vby yr vby yr vby yr vby yr} \
+    -place left
 
-# Replica source and bias diode
+# Place the Y clamp, MYD beside MYO with their cascodes, and the MYK1 diodes
+strip::add yclamp -w 2 -l 1 -gates {vby} -columns {y vss_clamp}
+strip::add ymirror_cascodes -w 4 -l 1 -gates {vcp | vcp} -columns {yb iout y ya} -place left
+strip::add ymirror -w 2 -l 2 -gates {y y} -columns {yb vdd ya} -place left
+strip::add yclamp_diodes -w 4 -l 2 \
+    -gates {yr yr yr yr yr yr yr yr} \
+    -columns {vdd yr vdd yr vdd yr vdd yr vdd} \
+    -place left
+
+# Place the replica source
 strip::add replica -w 0.5 -l 16 -gates {pc} -columns {vdd sra}
-strip::add replica_cascode -w 0.5 -l 1 -gates {vcp} -columns {sra vbx}
-strip::add vcp_diode -w 1 -l 8 -gates {vcp} -columns {vdd vcp}
 
-# Ports in the order of the schematic
+# Place the vcp diode and the replica cascode
+strip::add vcp_diode -w 1 -l 6 -gates {vcp} -columns {vdd vcp}
+strip::add replica_cascode -w 0.5 -l 1 -gates {vcp} -columns {sra vbx} -place left
+
+# Make the ports in the order of the schematic
 strip::port vinp 1 -direction input
 strip::port vrefp 2 -direction input
 strip::port iout 3 -direction output

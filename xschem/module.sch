@@ -130,7 +130,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -580 0 0 {name=MC1C
-W=4
+W=8
 L=1
 nf=1
 mult=1
@@ -146,7 +146,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 -580 0 0 {name=M3AC
-W=4
+W=8
 L=1
 nf=1
 mult=1
@@ -162,7 +162,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -580 0 0 {name=M3BC
-W=4
+W=8
 L=1
 nf=1
 mult=1
@@ -178,7 +178,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 -580 0 0 {name=MC2C
-W=4
+W=8
 L=1
 nf=1
 mult=1
@@ -186,7 +186,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 -300 0 0 {name=M1
-W=2.65
+W=2.7
 L=4
 nf=2
 mult=1
@@ -194,7 +194,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -300 0 0 {name=M2
-W=2.65
+W=2.7
 L=4
 nf=2
 mult=1
@@ -329,7 +329,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2920 -700 0 0 {name=MBP
 W=1
-L=8
+L=6
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -529,7 +529,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 420 0 0 {name=MXD
-W=2
+W=1
 L=2
 nf=1
 mult=1
@@ -545,7 +545,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1520 420 0 0 {name=MXO
-W=2
+W=1
 L=2
 nf=1
 mult=1
@@ -566,7 +566,7 @@ C {lab_pin.sym} 1500 420 0 0 {name=l122 lab=x}
 C {lab_pin.sym} 1540 420 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 1260 480 0 0 {name=l124 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 300 0 0 {name=MYD
-W=4
+W=2
 L=2
 nf=1
 mult=1
@@ -582,7 +582,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 300 0 0 {name=MYO
-W=4
+W=2
 L=2
 nf=1
 mult=1
@@ -619,10 +619,10 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2360 420 0 0 {name=MXK1
-W=2
+W=1
 L=2
 nf=1
-mult=4
+mult=8
 model=nfet_g5v0d10v5
 spiceprefix=X
 }

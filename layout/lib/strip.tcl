@@ -14,15 +14,18 @@ namespace eval strip {
         via1 0.26 \
         via2 0.28 \
         track_width 0.3 \
-        track_pitch 0.5 \
-        track_first 0.55 \
-        gate_track_first 0.95 \
-        strip_gap 0.6 \
+        track_pitch 0.45 \
+        track_top 0.2 \
+        row_bottom 0.35 \
+        gate_track_first 0.385 \
+        strip_gap 0.3 \
+        beside_gap 0.6 \
         ring_width 0.41 \
         ring_margin_x 1.0 \
         ring_margin_y 0.45 \
         well_margin 0.4 \
-        group_gap 3.0 \
+        group_gap 1.2 \
+        well_gap 3.0 \
         channel_gap 0.8 \
         trunk_width 0.4 \
         trunk_pitch 0.8 \
@@ -77,19 +80,21 @@ proc strip::group {type tie} {
 #   -dummies   dummy fingers at each end, one count or {left right}
 #   -dummygate column ties a dummy gate to its own diffusion net (the dummy
 #              is then fully shorted), rail ties it to the ring net
+#   -place     above starts a new row, left puts the strip to the left of the
+#              previous one, in its row
 proc strip::add {name args} {
     variable groups
     if {[llength $groups] == 0} {
         error "strip::add $name: open a group with strip::group first"
     }
-    set options [dict merge {-dummies 1 -dummygate column} $args]
+    set options [dict merge {-dummies 1 -dummygate column -place above} $args]
     foreach key {-w -l -gates -columns} {
         if {![dict exists $options $key]} {
             error "strip::add $name: $key is missing"
         }
     }
     foreach key [dict keys $options] {
-        if {$key ni {-w -l -gates -columns -dummies -dummygate}} {
+        if {$key ni {-w -l -gates -columns -dummies -dummygate -place}} {
             error "strip::add $name: unknown option $key"
         }
     }
@@ -99,6 +104,7 @@ proc strip::add {name args} {
     set columns [dict get $options -columns]
     set dummies [dict get $options -dummies]
     set dummygate [dict get $options -dummygate]
+    set place [dict get $options -place]
 
     # Check the description
     if {![string is double -strict $width] || $width < 0.42} {
@@ -133,12 +139,18 @@ proc strip::add {name args} {
     if {$dummygate ni {column rail}} {
         error "strip::add $name: -dummygate must be column or rail"
     }
+    if {$place ni {above left}} {
+        error "strip::add $name: -place must be above or left"
+    }
 
     # Append to the open group
     set index [expr {[llength $groups] - 1}]
     set group [lindex $groups $index]
+    if {$place eq "left" && [llength [dict get $group strips]] == 0} {
+        error "strip::add $name: -place left needs a strip to its right"
+    }
     dict lappend group strips [dict create name $name width $width length $length \
-        gates $gates columns $columns dummies $dummies dummygate $dummygate]
+        gates $gates columns $columns dummies $dummies dummygate $dummygate place $place]
     lset groups $index $group
     return $name
 }
@@ -230,18 +242,63 @@ proc strip::expand {strip tie} {
     lappend column_left $x
     set span [expr {$x + [rule column]}]
     set column_nets [unique $all_columns]
-    set gate_nets [unique [lsearch -all -inline -exact -not $all_gates |]]
-    set below [expr {[rule track_first] + ([llength $column_nets] - 1) * [rule track_pitch] + [rule track_width] / 2.0}]
-    set above [expr {[dict get $strip width] + [rule gate_track_first] \
-        + ([llength $gate_nets] - 1) * [rule track_pitch] + [rule track_width] / 2.0}]
+    set gate_nets [lsearch -all -inline -exact -not $gates |]
+    if {[dict get $strip dummygate] eq "rail"} {
+        set gate_nets [concat $tie $gate_nets]
+    }
+    set gate_nets [unique $gate_nets]
 
     return [dict merge $strip [dict create all_gates $all_gates all_columns $all_columns \
-        column_left $column_left pitch $pitch span $span column_nets $column_nets gate_nets $gate_nets \
-        below $below above $above]]
+        column_left $column_left span $span column_nets $column_nets gate_nets $gate_nets]]
 }
 
-# Draw one strip with its diffusion at (x0, y0) and return its tracks
-proc strip::draw_strip {strip type x0 y0} {
+# Place the tracks of a row
+# Column tracks run over the diffusion first and continue below it, and each
+# one stays under the top of every strip whose columns it meets. Gate tracks
+# start at the gate contacts and run above the tallest strip.
+proc strip::row_tracks {row y0} {
+    set limit [dict create]
+    set gate_nets {}
+    set highest $y0
+    foreach strip $row {
+        set top [expr {$y0 + [dict get $strip width]}]
+        set highest [expr {max($highest, $top)}]
+        foreach net [dict get $strip column_nets] {
+            set y [expr {$top - [rule track_top]}]
+            if {[dict exists $limit $net]} {
+                set y [expr {min($y, [dict get $limit $net])}]
+            }
+            dict set limit $net $y
+        }
+        lappend gate_nets {*}[dict get $strip gate_nets]
+    }
+
+    # Stack the column tracks downwards, highest limit first
+    set track_y [dict create column {} gate {}]
+    set y ""
+    foreach {net y_limit} [lsort -stride 2 -index 1 -real -decreasing $limit] {
+        if {$y ne ""} {
+            set y_limit [expr {min($y_limit, $y - [rule track_pitch])}]
+        }
+        set y $y_limit
+        dict set track_y column $net $y
+    }
+    set below [expr {max([rule row_bottom], $y0 - $y + [rule via1] / 2.0 + 0.03)}]
+
+    # Stack the gate tracks upwards
+    set count 0
+    foreach net [unique $gate_nets] {
+        dict set track_y gate $net [expr {$highest + [rule gate_track_first] + $count * [rule track_pitch]}]
+        incr count
+    }
+    set above [expr {$highest - $y0 + [rule gate_track_first] \
+        + ($count - 1) * [rule track_pitch] + [rule track_width] / 2.0}]
+    return [list $track_y $below $above]
+}
+
+# Draw one strip with its diffusion at (x0, y0) on the tracks of its row, and
+# return the x range that each of its tracks must cover
+proc strip::draw_strip {strip type x0 y0 track_y} {
     variable layers
     set layer [dict get $layers $type]
     set width [dict get $strip width]
@@ -253,18 +310,6 @@ proc strip::draw_strip {strip type x0 y0} {
     set via1 [rule via1]
     set top [expr {$y0 + $width}]
 
-    # Place the tracks
-    set track_y [dict create]
-    set count 0
-    foreach net [dict get $strip column_nets] {
-        dict set track_y column $net [expr {$y0 - [rule track_first] - $count * [rule track_pitch]}]
-        incr count
-    }
-    set count 0
-    foreach net [dict get $strip gate_nets] {
-        dict set track_y gate $net [expr {$top + [rule gate_track_first] + $count * [rule track_pitch]}]
-        incr count
-    }
     set reach [dict create]
 
     # Paint the diffusion, one piece between breaks
@@ -284,8 +329,12 @@ proc strip::draw_strip {strip type x0 y0} {
     set pad_width [expr {min($length - 0.16, [rule gate_contact_max])}]
     set pad_bottom [expr {$top + [rule gate_gap]}]
     set pad_top [expr {$pad_bottom + $contact}]
+    set all_gates [dict get $strip all_gates]
+    lassign [dict get $strip dummies] left_dummies right_dummies
+    set tied [expr {[dict get $strip dummygate] eq "column"}]
+    set tie_reach {}
     set index 0
-    foreach net [dict get $strip all_gates] {
+    foreach net $all_gates {
         if {$net eq "|"} {
             incr index
             continue
@@ -295,7 +344,6 @@ proc strip::draw_strip {strip type x0 y0} {
         set centre [expr {($left + $right) / 2.0}]
         set pad_left [expr {$centre - $pad_width / 2.0}]
         set pad_right [expr {$centre + $pad_width / 2.0}]
-        set y [dict get $track_y gate $net]
 
         rect [dict get $layer gate] $left $y0 $right $top
         rect poly $left [expr {$y0 - [rule poly_end]}] $right $y0
@@ -303,12 +351,36 @@ proc strip::draw_strip {strip type x0 y0} {
         rect locali $pad_left [expr {$pad_bottom - 0.08}] $pad_right [expr {$pad_top + 0.08}]
         rect pc $pad_left $pad_bottom $pad_right $pad_top
         rect mcon $pad_left $pad_bottom $pad_right $pad_top
+
+        # Leave a tied dummy's pad for the strap to its end column
+        set dummy [expr {$index < $left_dummies || $index >= [llength $all_gates] - $right_dummies}]
+        if {$tied && $dummy} {
+            lappend tie_reach [expr {$pad_left - 0.03}] [expr {$pad_right + 0.03}]
+            incr index
+            continue
+        }
+        set y [dict get $track_y gate $net]
         rect metal1 [expr {$pad_left - 0.03}] [expr {$pad_bottom - 0.06}] \
             [expr {$pad_right + 0.03}] [expr {$y + $via1 / 2.0 + 0.03}]
         square via1 $centre $y $via1
 
         dict lappend reach gate,$net [expr {$pad_left - 0.03}] [expr {$pad_right + 0.03}]
         incr index
+    }
+
+    # Strap the tied dummies of each end to the end column in met1, above the
+    # inner columns, so they need no track
+    if {$tied} {
+        set strap_bottom [expr {$pad_bottom - 0.06}]
+        set strap_top [expr {$pad_top + 0.06}]
+        set outer_left [expr {$x0 + $column / 2.0 - $metal_half}]
+        set outer_right [expr {$x0 + [dict get $strip span] - $column / 2.0 + $metal_half}]
+        set left_end [lindex $tie_reach [expr {2 * $left_dummies - 1}]]
+        set right_end [lindex $tie_reach end-[expr {2 * $right_dummies - 1}]]
+        rect metal1 $outer_left $top [expr {$outer_left + 2 * $metal_half}] $strap_top
+        rect metal1 $outer_left $strap_bottom $left_end $strap_top
+        rect metal1 [expr {$outer_right - 2 * $metal_half}] $top $outer_right $strap_top
+        rect metal1 $right_end $strap_bottom $outer_right $strap_top
     }
 
     # Paint the source/drain columns
@@ -324,7 +396,7 @@ proc strip::draw_strip {strip type x0 y0} {
         rect locali $left [expr {$bottom - 0.08}] $right [expr {$upper + 0.08}]
         rect [dict get $layer contact] $left $bottom $right $upper
         rect mcon $left $bottom $right $upper
-        rect metal1 [expr {$centre - $metal_half}] [expr {$y - $via1 / 2.0 - 0.03}] \
+        rect metal1 [expr {$centre - $metal_half}] [expr {min($y - $via1 / 2.0 - 0.03, $y0)}] \
             [expr {$centre + $metal_half}] $top
         square via1 $centre $y $via1
 
@@ -334,11 +406,10 @@ proc strip::draw_strip {strip type x0 y0} {
 
     # Report each track with the x range it must cover
     set tracks {}
-    foreach side {column gate} {
-        dict for {net y} [dict get $track_y $side] {
-            set span [dict get $reach $side,$net]
-            lappend tracks [list $net $y [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span]]
-        }
+    dict for {key span} $reach {
+        lassign [split $key ,] side net
+        lappend tracks [list $net [dict get $track_y $side $net] \
+            [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span]]
     }
     return $tracks
 }
@@ -423,46 +494,81 @@ proc strip::write {} {
     set y [expr {$ring_width + [rule well_margin]}]
     set strip_count 0
     set finger_count 0
+    set previous ""
     foreach group $groups {
         set type [dict get $group type]
         set tie [dict get $group tie]
         if {[llength [dict get $group strips]] == 0} {
             error "strip::write: a $type group tied to $tie has no strips"
         }
-        set expanded {}
+
+        # Keep the nwells of two pfet groups apart
+        if {$previous eq "pfet" && $type eq "pfet"} {
+            set y [expr {$y + [rule well_gap]}]
+        } elseif {$previous ne ""} {
+            set y [expr {$y + [rule group_gap]}]
+        }
+        set previous $type
+
+        # Sort the strips into rows, each row growing to the left
+        set rows {}
         set widest 0.0
         foreach strip [dict get $group strips] {
             set strip [expand $strip $tie]
-            lappend expanded $strip
-            set widest [expr {max($widest, [dict get $strip span])}]
+            if {[dict get $strip place] eq "above"} {
+                lappend rows [list $strip]
+            } else {
+                lset rows end [concat [lindex $rows end] [list $strip]]
+            }
+        }
+        foreach row $rows {
+            set row_width [expr {([llength $row] - 1) * [rule beside_gap]}]
+            foreach strip $row {
+                set row_width [expr {$row_width + [dict get $strip span]}]
+            }
+            set widest [expr {max($widest, $row_width)}]
         }
 
         set inner_bottom $y
         set inner_left [expr {-$widest - 2 * $margin_x}]
-        set y [expr {$y + $margin_y}]
-        set first 1
-        foreach strip $expanded {
-            if {!$first} {
-                set y [expr {$y + [rule strip_gap]}]
+        # Size each row, then draw it on its own tracks
+        set space $margin_y
+        foreach row $rows {
+            set y [expr {$y + $space}]
+            set space [rule strip_gap]
+            lassign [lrange [row_tracks $row 0.0] 1 2] below above
+            set y0 [expr {$y + $below}]
+            lassign [row_tracks $row $y0] track_y
+            set x [expr {-$margin_x}]
+            set merged [dict create]
+            foreach strip $row {
+                set x0 [expr {$x - [dict get $strip span]}]
+                foreach track [draw_strip $strip $type $x0 $y0 $track_y] {
+                    lassign $track net track_at left right
+                    if {[dict exists $merged $net,$track_at]} {
+                        lassign [lrange [dict get $merged $net,$track_at] 2 3] old_left old_right
+                        set left [expr {min($left, $old_left)}]
+                        set right [expr {max($right, $old_right)}]
+                    }
+                    dict set merged $net,$track_at [list $net $track_at $left $right]
+                }
+                set x [expr {$x0 - [rule beside_gap]}]
+                incr strip_count
+                set fingers [llength [lsearch -all -exact -not [dict get $strip all_gates] |]]
+                set breaks [expr {[llength [dict get $strip all_gates]] - $fingers}]
+                incr finger_count $fingers
+                puts [format "strip: %-16s %s W=%g L=%g, %d fingers with dummies, %d breaks, %.2f um wide" \
+                    [dict get $strip name] $type [dict get $strip width] [dict get $strip length] \
+                    $fingers $breaks [dict get $strip span]]
             }
-            set first 0
-            set x0 [expr {-$margin_x - [dict get $strip span]}]
-            set y0 [expr {$y + [dict get $strip below]}]
-            lappend tracks {*}[draw_strip $strip $type $x0 $y0]
-            set y [expr {$y0 + [dict get $strip above]}]
-            incr strip_count
-            set fingers [llength [lsearch -all -exact -not [dict get $strip all_gates] |]]
-            set breaks [expr {[llength [dict get $strip all_gates]] - $fingers}]
-            incr finger_count $fingers
-            puts [format "strip: %-10s %s W=%g L=%g, %d fingers with dummies, %d breaks, %.2f um wide" \
-                [dict get $strip name] $type [dict get $strip width] [dict get $strip length] \
-                $fingers $breaks [dict get $strip span]]
+            lappend tracks {*}[dict values $merged]
+            set y [expr {$y0 + $above}]
         }
         set inner_top [expr {$y + $margin_y}]
 
         lassign [draw_ring $type $inner_left $inner_bottom 0.0 $inner_top] x ring_y left right
         lappend tracks [list $tie $ring_y $left $right]
-        set y [expr {$inner_top + 2 * $ring_width + [rule group_gap]}]
+        set y [expr {$inner_top + 2 * $ring_width}]
     }
 
     # Give a trunk to every port and every net with more than one track
@@ -482,17 +588,51 @@ proc strip::write {} {
             lappend trunk_nets $net
         }
     }
-    set channel [expr {$ring_width + [rule well_margin] + [rule channel_gap]}]
-    set trunk_x [dict create]
-    set index 0
+
+    # Find the span of each trunk
+    set trunk_span [dict create]
+    foreach track $tracks {
+        lassign $track net y
+        if {$net in $trunk_nets} {
+            dict lappend trunk_span $net $y
+        }
+    }
+    set spans {}
     foreach net $trunk_nets {
+        set bottom [expr {[tcl::mathfunc::min {*}[dict get $trunk_span $net]] - 0.2}]
+        set top [expr {[tcl::mathfunc::max {*}[dict get $trunk_span $net]] + 0.2}]
+        if {$top - $bottom < [rule trunk_length]} {
+            set middle [expr {($top + $bottom) / 2.0}]
+            set bottom [expr {$middle - [rule trunk_length] / 2.0}]
+            set top [expr {$middle + [rule trunk_length] / 2.0}]
+        }
+        lappend spans [list $net $bottom $top]
+    }
+
+    # Pack the trunks into channel columns from the bottom up
+    # Nets whose spans lie apart share a column, which keeps the channel narrow.
+    set channel [expr {$ring_width + [rule well_margin] + [rule channel_gap]}]
+    set gap [expr {[rule trunk_pitch] - [rule trunk_width]}]
+    set column_top {}
+    set trunk_x [dict create]
+    set trunk_box [dict create]
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net bottom top
+        set index 0
+        while {$index < [llength $column_top] && [lindex $column_top $index] + $gap > $bottom} {
+            incr index
+        }
+        if {$index == [llength $column_top]} {
+            lappend column_top $top
+        } else {
+            lset column_top $index $top
+        }
         dict set trunk_x $net [expr {$channel + [rule trunk_width] / 2.0 + $index * [rule trunk_pitch]}]
-        incr index
+        dict set trunk_box $net [list $bottom $top]
     }
 
     # Paint the met2 tracks, reaching into the channel where a trunk waits
     set half [expr {[rule track_width] / 2.0}]
-    set trunk_span [dict create]
     set label_box [dict create]
     foreach track $tracks {
         lassign $track net y left right
@@ -502,7 +642,6 @@ proc strip::write {} {
             set x [dict get $trunk_x $net]
             set right [expr {max($right, $x + [rule trunk_width] / 2.0 + 0.05)}]
             square via2 $x $y [rule via2]
-            dict lappend trunk_span $net $y
         } elseif {![dict exists $label_box $net]} {
             dict set label_box $net [list metal2 $left [expr {$y - $half}] $right [expr {$y + $half}]]
         }
@@ -512,13 +651,7 @@ proc strip::write {} {
     # Paint the met3 trunks
     set trunk_half [expr {[rule trunk_width] / 2.0}]
     dict for {net x} $trunk_x {
-        set bottom [expr {[tcl::mathfunc::min {*}[dict get $trunk_span $net]] - 0.2}]
-        set top [expr {[tcl::mathfunc::max {*}[dict get $trunk_span $net]] + 0.2}]
-        if {$top - $bottom < [rule trunk_length]} {
-            set middle [expr {($top + $bottom) / 2.0}]
-            set bottom [expr {$middle - [rule trunk_length] / 2.0}]
-            set top [expr {$middle + [rule trunk_length] / 2.0}]
-        }
+        lassign [dict get $trunk_box $net] bottom top
         rect metal3 [expr {$x - $trunk_half}] $bottom [expr {$x + $trunk_half}] $top
         dict set label_box $net [list metal3 [expr {$x - $trunk_half}] $bottom [expr {$x + $trunk_half}] $top]
     }
@@ -548,8 +681,9 @@ proc strip::write {} {
     save $cell
     cd $here
     gds write build/gds/$cell.gds
-    puts [format "strip: %s has %d strips, %d fingers, %d trunks, %.2f x %.2f um (%.0f um2)" \
-        $cell $strip_count $finger_count [llength $trunk_nets] $width $height [expr {$width * $height}]]
+    puts [format "strip: %s has %d strips, %d fingers, %d trunks in %d channel columns, %.2f x %.2f um (%.0f um2)" \
+        $cell $strip_count $finger_count [llength $trunk_nets] [llength $column_top] \
+        $width $height [expr {$width * $height}]]
     puts "strip: wrote build/mag/$cell.mag and build/gds/$cell.gds"
     return [list $width $height]
 }
