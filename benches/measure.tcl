@@ -87,10 +87,11 @@ proc measure::deviation {xs ys gain centre low high} {
 # A grid search that shrinks around its best point is used because the
 # clipped model makes the deviation non-smooth in both parameters.
 proc measure::clip_fit {xs ys low high} {
-    set crossing [crossing $xs $ys 0.0]
-    set half [expr {($high - $low) / 4.0}]
-    set gain [expr {2.0 * $half / ([crossing $xs $ys $half] - [crossing $xs $ys [expr {-$half}]])}]
-    set centre $crossing
+    set quarter [expr {($high - $low) / 4.0}]
+    set lower [crossing $xs $ys [expr {$low + $quarter}]]
+    set upper [crossing $xs $ys [expr {$high - $quarter}]]
+    set gain [expr {2.0 * $quarter / ($upper - $lower)}]
+    set centre [expr {[crossing $xs $ys [expr {($high + $low) / 2.0}]] - ($high + $low) / 2.0 / $gain}]
     set gainSpan [expr {0.15 * $gain}]
     set centreSpan 0.02
     set best [deviation $xs $ys $gain $centre $low $high]

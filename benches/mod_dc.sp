@@ -41,7 +41,7 @@ set vref = "$&vref_nom"
 * sweep the tail DAC end points and the middle
 foreach scale 0.65 1.0 1.35
   alter vscale dc = $scale
-  dc vdiff -0.25 0.25 0.005
+  dc vdiff -0.4 0.4 0.008
   let isink = -i(vout)
   meas dc vdown when isink=$ilow
   meas dc vup when isink=$ihigh
@@ -55,14 +55,28 @@ print gm_code0_uav gm_uav gm_code63_uav
 
 * find the tail setting that gives the target gm, refined once
 let st = ($target/$gm1.0)^2
+if st < 0.65
+  let st = 0.65
+end
+if st > 1.35
+  let st = 1.35
+end
 set st = "$&st"
 alter vscale dc = $st
-dc vdiff -0.25 0.25 0.005
+dc vdiff -0.4 0.4 0.008
 let isink = -i(vout)
 meas dc vdown when isink=$ilow
 meas dc vup when isink=$ihigh
 let gm = $icut/(vup - vdown)
 let tail_scale = $st*($target/gm)^2
+
+* The trim reaches no setting outside the DAC range, so the search stops at its ends.
+if tail_scale < 0.65
+  let tail_scale = 0.65
+end
+if tail_scale > 1.35
+  let tail_scale = 1.35
+end
 print tail_scale
 let stm = tail_scale*(1 - 8*0.011)
 let stp = tail_scale*(1 + 8*0.011)
@@ -72,7 +86,7 @@ set stp = "$&stp"
 
 * write the transfer at the target setting and 8 tail steps either side
 alter vscale dc = $stm
-dc vdiff -0.5 0.5 0.004
+dc vdiff -0.5 0.5 0.005
 let isink = -i(vout)
 let ixclamp = -i(vdc)
 let iyclamp = i(vsc)
@@ -80,7 +94,7 @@ let idd = -i(vdd) - i(vdc)
 wrdata mod_dc_minus isink ixclamp iyclamp idd
 
 alter vscale dc = $stp
-dc vdiff -0.5 0.5 0.004
+dc vdiff -0.5 0.5 0.005
 let isink = -i(vout)
 let ixclamp = -i(vdc)
 let iyclamp = i(vsc)
@@ -88,7 +102,7 @@ let idd = -i(vdd) - i(vdc)
 wrdata mod_dc_plus isink ixclamp iyclamp idd
 
 alter vscale dc = $st
-dc vdiff -0.5 0.5 0.004
+dc vdiff -0.5 0.5 0.005
 let isink = -i(vout)
 let ixclamp = -i(vdc)
 let iyclamp = i(vsc)
@@ -103,7 +117,7 @@ set lowedge = "$&lowedge"
 set side = 0
 foreach edge $lowedge 0 $half
   alter vdiff dc = $edge
-  dc vcm 1.5 3.3 0.01
+  dc vcm 1.5 3.3 0.02
   let isink = -i(vout)
   wrdata mod_dc_window$side isink
   let next = $side + 1

@@ -9,6 +9,11 @@ proc near {value expected tolerance} {
     benchrun::near $value $expected $tolerance
 }
 
+# The window sweep has 20 mV steps, so a margin reads up to 20 mV low.
+proc within {value low high} {
+    expr {$value >= $low && $value <= $high}
+}
+
 # ideal segment
 test mod_dc-ideal {ideal clipped line gives the set figures} -body {
     set figures [dc {}]
@@ -20,7 +25,7 @@ test mod_dc-ideal {ideal clipped line gives the set figures} -body {
         [near [dict get $figures level_spread_pct] 0.0 0.01] \
         [expr {[dict get $figures curvature_pct] < 0.005}] \
         [near [dict get $figures clamp_na] 7.0 0.01] \
-        [near [dict get $figures window_margin_mv] 750 2] \
+        [within [dict get $figures window_margin_mv] 730 750.5] \
         [near [dict get $figures idd_ua] 40.387 0.01]
 } -result {1 1 1 1 1 1 1 1 1 1}
 
@@ -61,22 +66,29 @@ test mod_dc-clamp-past {clamp just past 20 nA} -body {
 
 # pair window, nearer edge below and above
 test mod_dc-window-low {lower edge nearer} -body {
-    near [dict get [dc {fx_wlo 1.9 fx_whi 3.1}] window_margin_mv] 550 2
+    within [dict get [dc {fx_wlo 1.9 fx_whi 3.1}] window_margin_mv] 530 550.5
 } -result 1
 test mod_dc-window-high {upper edge nearer} -body {
-    near [dict get [dc {fx_wlo 1.8 fx_whi 2.95}] window_margin_mv] 500 2
+    within [dict get [dc {fx_wlo 1.8 fx_whi 2.95}] window_margin_mv] 480 500.5
 } -result 1
-# The window sweep has 10 mV steps and a sharp edge is placed at the last good point,
-# so a true margin of 45 mV reads between 35 and 45 mV.
+# The window sweep has 20 mV steps and a sharp edge is placed at the last good point,
+# so a true margin of 45 mV reads between 25 and 45 mV.
 test mod_dc-window-past {margin just under 50 mV} -body {
     set margin [dict get [dc {fx_whi 2.495}] window_margin_mv]
-    expr {$margin < 50 && $margin >= 35}
+    expr {$margin < 50 && $margin >= 25}
 } -result 1
 
 # gm and the target tail setting
 test mod_dc-gm-low {low gm asks for more tail current} -body {
-    set figures [dc {fx_gm 10u}]
-    list [near [dict get $figures gm_uav] 10.0 0.05] [near [dict get $figures tail_scale] [expr {(11.85 / 10.0) ** 2}] 0.01]
+    set figures [dc {fx_gm 11u}]
+    list [near [dict get $figures gm_uav] 11.0 0.05] [near [dict get $figures tail_scale] [expr {(11.85 / 11.0) ** 2}] 0.01]
+} -result {1 1}
+test mod_dc-gm-reach-high {a target past the top code stops at 1.35} -body {
+    near [dict get [dc {fx_gm 10u}] tail_scale] 1.35 1e-6
+} -result 1
+test mod_dc-gm-reach-low {a target past the bottom code stops at 0.65, and the levels are still read} -body {
+    set figures [dc {fx_gm 25u fx_hi 9u}]
+    list [near [dict get $figures tail_scale] 0.65 1e-6] [near [dict get $figures level_spread_pct] 350 0.1]
 } -result {1 1}
 
 # supply just past 60 uA in the high state
