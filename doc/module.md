@@ -45,4 +45,29 @@ The window sweep has 20 mV steps, so window_margin_mv reads up to 20 mV low. The
 
 ## Measured figures
 
-The measured figures are in the sign-off report of the run that made them, build/signoff/module/report.json, and the table below names its run.
+The table below was made by `signoff run signoff/module.toml` on commit 58179d4 (2026-12-22), on the netlist that Magic extracted from the layout with wiring capacitance and no wiring resistance. DRC, LVS and PEX passed, the mirror_doubled fault was caught by level_spread, and the run ended in SIGNOFF OPEN. The cell measures 3,401 um2.
+
+| row | unit | limit | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C | ff -40 C | ff 27 C | ff 125 C |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| level_spread | % | <= 2 | 0.3792 | 0.3934 | 0.4301 | 0.3086 | 0.1987 | 1.393 | 0.4387 | 0.5543 | 0.3359 |
+| gm_range_low | uA/V | <= 10.77 | 9.434 | 9.752 | 9.761 | 9.222 | 9.524 | 9.526 | 9.643 | 9.976 | 9.994 |
+| gm_range_high | uA/V | >= 13.04 | 13.87 | 13.91 | 13.53 | 13.54 | 13.56 | 13.18 | 14.2 | 14.25 | 13.87 |
+| curvature | % | <= 0.10 | 0.1356 | 0.07747 | 0.1134 | 0.124 | 0.05965 | 0.0892 | 0.1563 | 0.08624 | 0.1396 |
+| clamp_leak | nA | <= 20 | 0.01333 | 0.01395 | 0.04207 | 0.01258 | 0.01309 | 0.04116 | 0.01475 | 0.01492 | 0.0431 |
+| window | mV | >= 50 | 430.6 | 363.9 | 244.5 | 440.9 | 319.1 | 182.6 | 423.9 | 409.5 | 282.3 |
+| delay | ns | <= 8 | 12.83 | 12.68 | 15.95 | 13.12 | 13.01 | 16.44 | 12.55 | 12.38 | 15.47 |
+| module_current | uA | <= 60 | 53.43 | 51.87 | 49.93 | 53.19 | 51.59 | 49.66 | 53.64 | 52.14 | 50.19 |
+
+Two rows are missed, and both stand in signoff/pending.
+
+The curvature is worst at -40 C, where the trimmed tail gives r near 3 and the pair's own compression is close to the row, and next at 125 C, where the knees between each clipping diode and its clamp are softest. At 27 C every corner is inside the row.
+
+The delay is about twice the row at every condition. On the schematic, which carries neither junction nor wiring capacitance, it was 5 to 7 ns. After extraction x and y each carry about 60 to 70 fF. In the saturated-low state the x clamp holds x at about 0.5 V, and x must rise to the MXD level near 1.1 V before the output crosses. The y clamp holds y near 2.7 V, 0.7 V above its diode level, and while y lags the output overshoots. The remedies are less capacitance on x and y and clamps that hold the nodes closer, and the second pulls against the curvature row.
+
+## Crossings
+
+The shortest bench, mod_tran, was run once outside CI on the extracted netlist at the crossings of the specification's ranges: `signoff sim signoff/module.toml mod_tran --corner ff --at vdd=3.135` and `signoff sim signoff/module.toml mod_tran --corner ss --at temp=-40`. The module has no resistors or capacitors of the kit, so the passive crossings do not apply to it. The cell works at both crossings, and the delay misses its row there as it does at 3.3 V (16.0 ns at ff, 125 C and 3.135 V).
+
+## Mismatch
+
+The saturated levels were read on the schematic with the kit's mismatch models, at tt and 27 C, for seeds 1 to 24 (a scratch run outside CI). The step from the saturated-low to the saturated-high level was 3.96 uA with a sigma of 0.40 uA (10%), and the output at balance had a sigma of 0.29 uA, about 24 mV at the input. Neither trim DAC moves the step, so this must be settled before the DACs are drawn. The schematic gives m without mult, so devices with m above 1 got the mismatch of one finger, and the sigma is somewhat overstated.
