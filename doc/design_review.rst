@@ -18,12 +18,12 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
      - high
      - Every drain node had a pfet diode and an nfet diode in series across 3.3 V. Each node then carries 17 to 35 uA of standing current, the output never clips, and the block draws 720 to 990 uA.
      - The pair gets pfet diode loads as in Fig. 4 (Section II-C). Copies of I1 and I2 feed two clipping nodes, X and Y, with exactly one mirrored diode each, and a replica-biased clamp takes the other direction.
-     - Module sign-off rows clamp_leak, level_spread and module_current.
+     - Module sign-off rows clamp_leak, level_spread and module_current, all met after extraction at the 9 conditions (clamp current at most 0.04 nA, level spread at most 1.39%, supply at most 53.6 uA).
    * - R2
      - high
      - After trim the pair curvature is 0.26% of swing at r = 3, against 0.10% in the error budget. At ff and -40 C the trim lowers Itail to about 0.77 of nominal, r falls to 2.3 and the curvature reaches 0.57%.
      - r is held at 3 or more at the trimmed code at every condition (see R9), and the design point moves to r = 5 with Icut at 2 uA and Itail at 10 uA. The extracted module decides the curvature.
-     - Module sign-off rows curvature and gm_range. The size refusal test is not written yet and comes with ``kenseg size``.
+     - Module sign-off rows curvature and gm_range_low and gm_range_high. gm_range is met. Curvature is missed at -40 C and 125 C (worst 0.156% at ff, -40 C, where r is near 3) and stands in signoff/pending. The size refusal test comes with ``kenseg size``.
    * - R3
      - medium
      - A ladder from vdd to vss moves its top tap by 142 mV at 3.135 V. That is more than twice the reference DAC range, and about 3% of error after a trim at 3.3 V.
@@ -58,17 +58,17 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
      - high
      - The R2 fix asked for r of at least 3 at every tail code. At code 0 the design point gives r = 2.93 at tt and 27 C, so size would refuse it, and with a PTAT Itail r falls to about 2 at -40 C.
      - The rule and the curvature row apply at the code that the trim reaches at each condition and 8 codes either side, never at codes it cannot reach. The design point moves to r = 5 at the middle code.
-     - Module sign-off row curvature. The refusal test just past and just inside r = 3 comes with ``kenseg size``.
+     - Module sign-off row curvature, which runs at the target-gm tail setting and 8 steps either side and is still missed (see R2). The refusal test just past and just inside r = 3 comes with ``kenseg size``.
    * - R10
      - high
      - The 46 uA module row and the 506 uA supply budget left out the followers and the Y diode with its output mirror, which carry Itail/2 - Icut twice in a segment saturated high. At 3.3 V input every segment is saturated high and the block draws about 588 uA.
      - The supply is counted state by state at ss, 125 C and 3.3 V input, which gives 552 uA. The module row is set at 60 uA from its worst state.
-     - Module sign-off row module_current. The pwl8 supply_current row is pending.
+     - Module sign-off row module_current, met at 53.6 uA or less. The pwl8 supply_current row is pending.
    * - R11
      - medium
      - The clamp_leak row read the clamps in the active state, where the Y clamp conducts by design (2 uA at balance). The Y clamp was never read where its own diode conducts.
      - clamp_na is the larger of the X clamp current in the active and saturated-high states and the Y clamp current in the saturated-high state. The Y clamp is sized for Icut + Itail/2.
-     - Module sign-off row clamp_leak.
+     - Module sign-off row clamp_leak, met.
    * - R12
      - medium
      - The root term of Vmax is printed with a plus sign (Section II-C). A diode load gives 3.20 V and the printed form 3.70 V, 16% apart, so the 20% prediction test passes and size reports 500 mV of margin for segment 8 where there is none.
@@ -78,7 +78,7 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
      - high
      - A clamp current read as a device current fails on the extracted netlist, where devices are renumbered. The ngspice error then voids every mod_dc figure and the module sign-off fails.
      - The clamps draw from their own pins, vdd_clamp and vss_clamp. Benches read pin currents and labelled net voltages only, the ladder margin included.
-     - Module sign-off rows, which all run on the extracted netlist. The ladder margin comes with the pwl8 dc bench.
+     - Module sign-off rows, which all run on the extracted netlist and read only pin currents. The ladder margin comes with the pwl8 dc bench.
    * - C1
      - high
      - The dc, bw and hd3 benches run at mid-scale codes. At ss and 125 C the dc bench then sees Itail of 13.3 uA where the trim sets 17.1 uA, and reads 91 uA low, so a block that draws 680 uA when trimmed passes the 600 uA row. At ff and -40 C the bw bench runs near 7.8 uA instead of about 6 uA and reads fast.
