@@ -1,0 +1,87 @@
+# Size refusals and bad input
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {devices equations targets params size} {
+    source [file join $root lib kenseg $part.tcl]
+}
+
+# Run the command and return its exit status and its output
+proc kenseg_run {args} {
+    set status [catch {exec tclsh [file join $::root bin kenseg] {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+# refusals just past and just inside each limit
+test size-r-past {r just below 3 at a guard code} -body {
+    set reference [expr {2.99 * 2e-6 / [kenseg::size::scale 12]}]
+    kenseg::size::check_r 3 ff -40 20 $reference 2e-6
+} -result {segment 3 at ff -40 C: r is 2.99 at tail code 12 (trim code 20), below 3}
+test size-r-inside {r just above 3 at the lowest guard code} -body {
+    set reference [expr {3.01 * 2e-6 / [kenseg::size::scale 12]}]
+    kenseg::size::check_r 3 ff -40 20 $reference 2e-6
+} -result {}
+test size-r-unreachable {codes past the DAC end are not checked} -body {
+    set reference [expr {3.01 * 2e-6 / [kenseg::size::scale 0]}]
+    kenseg::size::check_r 1 ff -40 4 $reference 2e-6
+} -result {}
+test size-margin-past {window margin just below 50 mV} -body {
+    kenseg::size::check_margin 2 ss 125 0.0499
+} -result {segment 2 at ss 125 C: window margin 49.9 mV, below 50 mV}
+test size-margin-inside {window margin just above 50 mV} -body {
+    kenseg::size::check_margin 2 ss 125 0.0501
+} -result {}
+test size-supply-past {supply just over its row} -body {
+    kenseg::size::check_row "supply current" 600.1 600 uA "ss 125 C"
+} -result {planned supply current 600.1 uA at ss 125 C exceeds its row of 600.0 uA}
+test size-supply-inside {supply just inside its row} -body {
+    kenseg::size::check_row "supply current" 599.9 600 uA "ss 125 C"
+} -result {}
+test size-area-past {area just over its row} -body {
+    kenseg::size::check_row area 60001 60000 um2 "all conditions"
+} -result {planned area 60001.0 um2 at all conditions exceeds its row of 60000.0 um2}
+test size-area-inside {area just inside its row} -body {
+    kenseg::size::check_row area 59999 60000 um2 "all conditions"
+} -result {}
+
+# refusals through the command
+puts "size_input: sizing pwl8 at two area rows"
+test size-command-area {the command refuses one um2 under the planned area and names the segment of a window refusal} -body {
+    lassign [kenseg_run size -fn linear -area-max 53999 -out build/size_dev/tests] status tight
+    lassign [kenseg_run size -fn linear -area-max 54000 -out build/size_dev/tests] status_loose loose
+    list $status [string match "*planned area 54000.0 um2*exceeds*" $tight] \
+        [string match "*planned area*" $loose] [regexp {refused, segment \d+ at (tt|ss|ff) -?\d+ C} $loose]
+} -result {1 1 0 1}
+
+# bad input, each with a clear message and a non-zero exit
+foreach {name arguments message} {
+    missing-option {size -segments 8} {*missing option -fn*}
+    unknown-option {size -fn linear -speed 3} {*unknown option -speed*}
+    missing-value {size -fn} {*option -fn needs a value*}
+    reversed-range {size -fn linear -vin 3.0:0.3} {*range 3.0:0.3 is reversed*}
+    empty-range {size -fn linear -vin 1.0:1.0} {*range 1.0:1.0 is empty*}
+    blank-range {size -fn linear -vin {}} {*must be LOW:HIGH*}
+    zero-segments {size -fn linear -segments 0} {*-segments must be at least 1*}
+    text-segments {size -fn linear -segments eight} {*-segments must be a whole number, got 'eight'*}
+    text-vdd {size -fn linear -vdd high} {*-vdd must be a number, got 'high'*}
+    unknown-function {size -fn sine} {*unknown function 'sine'*}
+    outside-supply {size -fn linear -vin 0.3:3.6} {*outside the 0 to 3.3 V supply*}
+    unknown-command {sizes -fn linear} {*unknown command 'sizes'*}
+    not-built {trim -sample mc:17} {*trim is not built yet*}
+    missing-params {show -params tests/cases/absent.params} {*does not exist*}
+    garbled-params {show -params tests/cases/garbled.params} {*is not a Tcl dict*}
+} {
+    test size-input-$name "bad input: $name" -body {
+        set here [pwd]
+        cd $root
+        lassign [kenseg_run {*}$arguments] status output
+        cd $here
+        list $status [string match $message $output] [string match "*internal error*" $output]
+    } -result {1 1 0}
+}
+
+test size-help {help lists every command} -body {
+    lassign [kenseg_run help] status output
+    list $status [llength [lmap command {size show bench trim signoff} {
+        expr {[string match "*kenseg $command*" $output] ? 1 : [continue]}
+    }]]
+} -result {0 5}

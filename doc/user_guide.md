@@ -1,0 +1,66 @@
+# Kenseg user guide
+
+Kenseg sizes the piecewise-linear converter from a target function. You run it as `bin/kenseg` under tclsh 8.6 with tcllib, and `bin/kenseg help` lists every command with its options.
+
+## Sizing a configuration
+
+The two standard sizings are run like this:
+
+    bin/kenseg size -fn linear -vin 0.3:3.0 -segments 8 -vdd 3.3
+    bin/kenseg size -fn arctan -segments 12
+
+Size places the breakpoints of the target at equal output steps, because every segment clips at the same Icut. It then sizes each segment for its slope, chooses its follower chain from a placement sweep, finds the tail trim code at tt, ss and ff and -40, 27 and 125 C, and checks the rules below. When every rule holds, it writes designs/NAME/NAME.params, a Tcl dict whose first line names the command that made it. NAME defaults to pwl, atan or exp followed by the segment count.
+
+| option | default | meaning |
+|---|---|---|
+| -fn | required | linear, arctan or exponential |
+| -vin | 0.3:3.0 | input range in V |
+| -segments | 8 | segment count |
+| -vdd | 3.3 | supply in V |
+| -icut | auto | Icut in uA, auto gives 16 uA over the segment count, so the swing stays 32 uA |
+| -r | auto | Itail/Icut at tt, 27 C and the middle tail code, auto takes the lowest value in 0.1 steps that holds the r rule |
+| -supply-max, -area-max | 600, 60000 | supply row in uA and area row in um2 |
+| -draft | off | write the params file with its refusals recorded and exit 0 |
+
+The targets are the linear, arctan and exponential functions of the paper, mapped from its 5 V rail onto the configured supply and scaled so that the input range gives the full swing. The output levels of the breakpoints stay at equal steps, and size moves each breakpoint along the input to lower the inherent error of the piecewise-linear fit, which no trim can remove. It prints that error as a share of the output swing and, through the inverse of the target as the paper measures it, as a share of the input range. For the arctan target the input figure is 0.76% with 8 segments and 0.39% with 12.
+
+`bin/kenseg show -params FILE` prints a summary of a params file. The bench, trim and signoff commands are listed by help but are not built yet, and they exit non-zero.
+
+## Rules
+
+Size refuses a sizing, naming the segment and the condition, in these cases:
+
+| rule | limit |
+|---|---|
+| r at the tail code that the trim reaches, and 8 codes either side within 0 to 63 | at least 3 |
+| window margin of every segment at every corner and temperature | at least 50 mV |
+| planned supply current, at the largest trimmed tail current | the supply row |
+| planned area, 5,500 um2 a segment plus 10,000 um2 | the area row |
+
+The tail code is modelled as a scale of 0.65 to 1.35 over codes 0 to 63 on a reference that follows (T / 300.15 K)^1.75. A target gm that no code reaches is refused as well.
+
+## Equations and the beta convention
+
+The module equations are in lib/kenseg/equations.tcl, one procedure each. Beta is defined by I = beta * (Vgs - Vth)^2, with Vth as the sky130 model reports it at the operating point, and it is measured at the device's own design current. With this convention the paper's Vmin and Vmax hold as printed, with Itail/beta1 for the tail at Itail and Itail/(2 * beta2) for a pair device at Itail/2, and the paper's gm = 2 * sqrt(beta * I) is the gm of one device at current I. The segment slope is half the device gm at Itail/2, because the module sinks (I1 - I2)/2. The model's own gm is lower than 2 * sqrt(beta * I) (0.93 of it for the pair at tt, 27 C), so size multiplies by the measured ratio (gm_ratio in the device table).
+
+Two printed equations are not used as printed. Vmax subtracts the load root term, because the pair drain sits at Vdd - Vsg of a diode-connected load. The window form of max(Itail) is the exact inverse of Vmin, because the printed form drops the cross term of the two roots.
+
+The device table lib/kenseg/devices.tcl is written by `tclsh tools/devices.tcl` from ngspice sweeps of the drawn devices. Rerun it after a change of device sizes or models.
+
+## Placement study
+
+`tclsh tools/placement.tcl` sweeps the drawn module window and the PSF and NSF transfers in ngspice at every corner and temperature, chooses a follower chain for each pwl8 segment and writes doc/placement.md. It reads the trimmed tail codes from designs/pwl8/pwl8.params, so you run size first. It takes about four minutes. Note that the swept window, which follows the mod_dc window row, is narrower than the square-law window that size uses, and doc/placement.md decides where the two disagree.
+
+## Tests
+
+| suite | holds |
+|---|---|
+| equations.test | every equation against hand figures, with unequal beta1 and beta2 in both orders, and Vmin, Vmax and both follower shifts against ngspice operating points within 1% |
+| targets.test | targets, inverses, breakpoints and the inherent error against hand figures |
+| params.test | the committed params files of pwl8 and atan12 against a rebuild |
+| size_input.test | every refusal just past and just inside its limit, and bad input |
+| prediction.test | size's gm, Vmin and Vmax against sweeps of the module schematic at tt, ss and ff, 27 C, within 20% |
+
+The prediction sweeps read Vmin where the pair current falls 2% below its value at 2.45 V common mode, and Vmax where the slope at balance falls 2%. The prediction test needs build/netlist/module.spice, so you run `make netlist` first.
+
+A check named in tests/cases/misses.txt is a listed miss. It still runs, and when it misses it prints MISS and does not fail the run. The runner prints the misses of the run before its closing line.
