@@ -73,7 +73,7 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
      - medium
      - The root term of Vmax is printed with a plus sign (Section II-C). A diode load gives 3.20 V and the printed form 3.70 V, 16% apart, so the 20% prediction test passes and size reports 500 mV of margin for segment 8 where there is none.
      - Vmax is coded with the sign that a diode-connected load gives, and the code says why. An equations test holds Vmin, Vmax and the follower shift against ngspice operating points within 1%.
-     - Not covered yet. ``kenseg size`` brings the equations test. The module window row measures the margin but does not test the code.
+     - The equations test holds Vmin, Vmax and the follower shifts against ngspice operating points at tt and 27 C within 1% (0.51%, 0.28%, 0.50% and 0.13%), and the beta_swap fault of signoff/module.toml must fail it. The module window row measures the margin on the extracted cell.
    * - R13
      - high
      - A clamp current read as a device current fails on the extracted netlist, where devices are renumbered. The ngspice error then voids every mod_dc figure and the module sign-off fails.

@@ -58,10 +58,12 @@ The converter pwl8 is not built. It has no schematic, layout or benches, so `sig
 
 The bias cell kbias is not built, and has no sign-off configuration yet.
 
-The `kenseg` command is not written, so none of `kenseg size`, `kenseg bench`, `kenseg trim` and `kenseg signoff` works yet. Until it exists, benches run through `signoff run` or `signoff sim`.
+`kenseg size` is written and is described in doc/user_guide.md. `kenseg bench`, `kenseg trim` and `kenseg signoff` are not written yet, so benches run through `signoff run` or `signoff sim`. For the linear eight-segment target and the twelve-segment arctan target, `kenseg size` refuses the sizing, because the placement study (doc/placement.md) finds five of the eight segments without 50 mV of window margin at every condition. `-draft` writes the parameter dict with its refusals recorded.
 
 The CACE datasheet is not built. It will be written by `kenseg size`, and CACE will then come from PyPI into a Python virtual environment (.venv) that `.ci/run` makes.
 
-Whether any segment needs the pfet-input variant module_p is decided by the placement study, which has not been done.
+The pfet-input variant module_p, the plan's fallback for the low segments, is neither drawn nor modelled.
 
-The faults for a shorted ladder tap, an opened tail DAC leg and swapped beta1 and beta2 in the Vmin code come with the parts that they test, and stand in signoff/pending until then.
+The segment module misses two of its own rows after extraction, curvature and delay, and doc/module.md gives its figures.
+
+The faults for a shorted ladder tap and an opened tail DAC leg come with the parts that they test, and stand in signoff/pending until then.
