@@ -46,6 +46,7 @@ Run the tests:
 | xschem | hand-drawn schematics |
 | layout | Magic Tcl layout generators |
 | benches | ngspice decks and xschem testbenches |
+| tools | generators of the device table and the placement study |
 | signoff | sign-off configurations, copies of the locked limits, and the list of open items (pending) |
 | tests | tcltest suites, with tests/cases for the project's own inputs, tests/fixtures for files taken from elsewhere and tests/faults for fault patches |
 | doc | user guide, datasheet and design review table |
