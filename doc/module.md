@@ -62,7 +62,9 @@ Two rows are missed, and both stand in signoff/pending.
 
 The curvature is worst at -40 C, where the trimmed tail gives r near 3 and the pair's own compression is close to the row, and next at 125 C, where the knees between each clipping diode and its clamp are softest. At 27 C every corner is inside the row.
 
-The delay is about twice the row at every condition. On the schematic, which carries neither junction nor wiring capacitance, it was 5 to 7 ns. After extraction x and y each carry about 60 to 70 fF. In the saturated-low state the x clamp holds x at about 0.5 V, and x must rise to the MXD level near 1.1 V before the output crosses. The y clamp holds y near 2.7 V, 0.7 V above its diode level, and while y lags the output overshoots. The remedies are less capacitance on x and y and clamps that hold the nodes closer, and the second pulls against the curvature row.
+The delay is about twice the row at every condition, and the rising edge sets it. On the schematic, which carries neither junction nor wiring capacitance, it was 5 to 7 ns. After extraction x carries about 60 to 70 fF, 32 fF of it wiring. In the saturated-low state the x clamp holds x at about 0.5 V (0.33 V at ss and 125 C), and x must rise to the MXD level near 1.1 to 1.36 V before the output crosses. The pair drain d1 must fall about 0.5 V at the same time, and the source of the MXO cascode floats up while MXO carries no current and must be pulled down before output current flows.
+
+Probes on edited copies of the extracted netlist show where the time goes. Without any wiring capacitance the delay is 7.0 ns at tt and 27 C. Smaller x devices, a small keeper on the cascode sources and narrower x cascodes together bring ss and 125 C to 10.5 ns, and to 6.5 ns only with the wiring also removed. Narrower x-side cascodes break level_spread at ff and 125 C. A clamp that holds x closer softens the knee and raises curvature. The clipping node therefore needs a change of topology, not only sizing, and the delay row stays open.
 
 ## Crossings
 
