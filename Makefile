@@ -7,6 +7,7 @@ endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := module
+TEST_CELLS := lib_test lib_features
 
 .PHONY: all netlist layout test clean
 
@@ -14,7 +15,7 @@ all: netlist layout
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(CELLS:%=build/gds/%.gds) $(TEST_CELLS:%=build/gds/%.gds)
 
 # xschem writes no netlist, and still exits 0, when it finds no .xschem folder in HOME,
 # so it runs with a HOME of its own and the output is checked.
@@ -28,6 +29,11 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 build/gds/%.gds: layout/%.tcl layout/lib/strip.tcl
 	mkdir -p build/gds build/mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.magic.txt 2>&1
+	test -s $@
+
+build/gds/%.gds: layout/test/%.tcl layout/lib/strip.tcl
+	mkdir -p build/gds build/mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/test/$*.tcl < /dev/null > build/gds/$*.magic.txt 2>&1
 	test -s $@
 
 test:
