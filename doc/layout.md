@@ -100,7 +100,7 @@ Magic extracts every finger as a device of its own with w equal to the finger wi
 
 The extracted netlist has the schematic's port order and net names. It lists one line per finger, dummies included, with ad, as, pd and ps, and the wiring capacitance as Cw elements.
 
-The library's own test cells are layout/test/lib_test.tcl and layout/test/lib_features.tcl, each with a schematic of the same name ending in .spice. After any change to the library, build both and check them with DRC, LVS and extraction as above, using a configuration of your own under build/.
+The library's own test cells are layout/test/lib_test.tcl and layout/test/lib_features.tcl, each with a schematic of the same name ending in .spice. `make layout` builds both, and `signoff run signoff/strip.toml` checks them with DRC, LVS and extraction, holds their areas, and runs benches/strip_mirror.sp on the extracted lib_test, whose two mirrors must copy 10 uA within 2%. CI runs it on every landing.
 
 ## Dummies
 
