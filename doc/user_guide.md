@@ -51,6 +51,18 @@ The device table lib/kenseg/devices.tcl is written by `tclsh tools/devices.tcl` 
 
 `tclsh tools/placement.tcl` sweeps the drawn module window and the PSF and NSF transfers in ngspice at every corner and temperature, chooses a follower chain for each pwl8 segment and writes doc/placement.md. It reads the trimmed tail codes from designs/pwl8/pwl8.params, so you run size first. It takes about four minutes. Note that the swept window, which follows the mod_dc window row, is narrower than the square-law window that size uses, and doc/placement.md decides where the two disagree.
 
+## Prediction
+
+The table below was made by `tclsh tests/all.tcl prediction.test` on commit 06285e1, against sweeps of the module schematic at 27 C. No figure misses the 20% tolerance, so the list of misses is empty.
+
+| corner | gm, size | gm, ngspice | error | Vmin, size | Vmin, ngspice | error | Vmax, size | Vmax, ngspice | error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 11.623 uA/V | 12.069 uA/V | -3.7% | 1.644 V | 1.640 V | +0.2% | 3.225 V | 2.980 V | +8.2% |
+| ss | 11.375 uA/V | 11.780 uA/V | -3.4% | 1.683 V | 1.680 V | +0.2% | 3.189 V | 2.940 V | +8.5% |
+| ff | 11.866 uA/V | 12.354 uA/V | -3.9% | 1.605 V | 1.600 V | +0.3% | 3.262 V | 3.000 V | +8.7% |
+
+Vmax is predicted about 0.25 V high at every corner, because the square-law window of size ignores the soft edge at which the pair drain approaches the load level. The placement study uses the swept window for that reason.
+
 ## Tests
 
 | suite | holds |
