@@ -61,7 +61,7 @@ The table below was made by `tclsh tests/all.tcl prediction.test` on commit 0628
 | ss | 11.375 uA/V | 11.780 uA/V | -3.4% | 1.683 V | 1.680 V | +0.2% | 3.189 V | 2.940 V | +8.5% |
 | ff | 11.866 uA/V | 12.354 uA/V | -3.9% | 1.605 V | 1.600 V | +0.3% | 3.262 V | 3.000 V | +8.7% |
 
-Vmax is predicted about 0.25 V high at every corner, because the square-law window of size ignores the soft edge at which the pair drain approaches the load level. The placement study uses the swept window for that reason.
+Vmax is predicted about 0.25 V high at every corner, so the square-law window of size reaches higher than the swept one. The placement study uses the swept window for that reason.
 
 ## Tests
 
