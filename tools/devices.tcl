@@ -2,6 +2,7 @@
 # Device table generator
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib kenseg ngspice.tcl]
 set output [file join $root lib kenseg devices.tcl]
 set folder [file join $root build size_dev devices]
 set corners {tt ss ff}
@@ -91,21 +92,10 @@ proc body_fit {points} {
 }
 
 # Run the decks
-file mkdir $folder
-set handle [open [file join $folder .spiceinit] w]
-puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-close $handle
 set points [dict create]
 foreach corner $corners {
     puts "devices: sweeping $corner"
-    set file [file join $folder $corner.sp]
-    set handle [open $file w]
-    puts $handle [deck $corner]
-    close $handle
-    set here [pwd]
-    cd $folder
-    set log [exec ngspice -b $corner.sp 2>@1]
-    cd $here
+    set log [kenseg::ngspice::batch $folder $corner [deck $corner]]
     foreach line [split $log "\n"] {
         if {[lindex $line 0] eq "point"} {
             lassign $line - name temp vsb vgs vth gm gmb

@@ -2,7 +2,7 @@
 # Segment placement study
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {devices equations targets params size} {
+foreach part {devices equations targets params size ngspice} {
     source [file join $root lib kenseg $part.tcl]
 }
 set folder [file join $root build size_dev placement]
@@ -121,25 +121,11 @@ proc band {rows tolerance} {
 }
 
 # Run the sweeps
-file mkdir $folder
-set handle [open [file join $folder .spiceinit] w]
-puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-close $handle
 set windows [dict create]
 set transfers [dict create]
 foreach corner $corners {
     puts "placement: sweeping the module and followers at $corner"
-    set deck [file join $folder $corner.sp]
-    set handle [open $deck w]
-    puts $handle [deck $corner]
-    close $handle
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $corner.sp 2>@1} log]
-    cd $here
-    if {$status} {
-        error "ngspice failed at $corner: [string range $log end-400 end]"
-    }
+    set log [kenseg::ngspice::batch $folder $corner [deck $corner]]
     foreach temp $temperatures {
         set low 0.0
         set high 3.3
