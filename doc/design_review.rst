@@ -1,7 +1,7 @@
 Design review
 =============
 
-The converter is built from eight clipped transconductor segments with trim DACs in place of floating gates, a reference ladder fed from the bias cell, and a PTAT-corrected bias cell. Its plan was reviewed against the specification before design work started. Every finding R1 to R13 came with a worked failing case, and the plan was changed to fix it without easing any limit. Cases C1 to C3 came from a second reading of the plan and the specification. They were worked by hand and have not been simulated, so any of them may still prove wrong.
+The converter is built from eight clipped transconductor segments with trim DACs in place of floating gates, a reference ladder fed from the bias cell, and a PTAT-corrected bias cell. Its plan was reviewed against the specification before design work started. Every finding R1 to R13 came with a worked failing case, and the plan was changed to fix it without easing any limit. Cases C1 to C3 came from a second reading of the plan and the specification, without simulation. C2 has since been checked with a mismatch run of the module schematic, which confirmed it. C1 and C3 concern parts that are not built yet and have not been simulated.
 
 Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Amplifier (Thomsen and Brooke). A module sign-off row covers its finding only while ``signoff run signoff/module.toml`` passes it, and the last line of that run is the record. The severities of C1 to C3 were set from the numbers of each case.
 
