@@ -15,9 +15,10 @@ Vdc vdd_clamp 0 {vdd}
 Vsc vss_clamp 0 0
 Vout iout 0 {vmid}
 
-* input ramps
+* input ramps, from 0.5 V below vrefp to 0.5 V above and back
 Vcm vrefp 0 {vref}
-Vin vinp 0 PWL(0 {vref-span} {hold} {vref-span} {hold+ramp} {vref+span} {3*hold+ramp} {vref+span} {3*hold+2*ramp} {vref-span} {5*hold+2*ramp} {vref-span})
+* A second rise after 20 ns low times a clamp that recovers slowly after a fall.
+Vin vinp 0 PWL(0 {vref-span} {hold} {vref-span} {hold+ramp} {vref+span} {3*hold+ramp} {vref+span} {3*hold+2*ramp} {vref-span} {5*hold+2*ramp} {vref-span} {5*hold+3*ramp} {vref+span} {7*hold+3*ramp} {vref+span})
 
 * bias references at the middle tail code, tail following the bias cell law
 Btail vdd itail I={inom}*pow((temper+273.15)/300.15,1.75)
@@ -41,15 +42,18 @@ let vcross = vcross
 set vcross = "$&vcross"
 
 * time both transitions against the static crossing
-tran 0.05n 80n
+tran 0.05n 120n
 let isink = -i(vout)
 meas tran input_rise when v(vinp)=$vcross rise=1
 meas tran output_rise when isink=$mid rise=1
 meas tran input_fall when v(vinp)=$vcross fall=1
 meas tran output_fall when isink=$mid fall=1
+meas tran input_again when v(vinp)=$vcross rise=2
+meas tran output_again when isink=$mid rise=2
 let delay_rise_ns = (output_rise - input_rise)*1e9
 let delay_fall_ns = (output_fall - input_fall)*1e9
-let delay_ns = max(delay_rise_ns, delay_fall_ns)
-print delay_rise_ns delay_fall_ns delay_ns
+let delay_again_ns = (output_again - input_again)*1e9
+let delay_ns = max(max(delay_rise_ns, delay_fall_ns), delay_again_ns)
+print delay_rise_ns delay_fall_ns delay_again_ns delay_ns
 .endc
 .end

@@ -39,6 +39,12 @@ test mod_tran-rise-worst {slower rise is picked} -body {
     list [benchrun::near [dict get $figures delay_ns] [lag_delay 5e-9] 0.1] \
         [benchrun::near [dict get $figures delay_fall_ns] [lag_delay 2e-9] 0.1]
 } -result {1 1}
+test mod_tran-again-worst {slower second rise is picked} -body {
+    set figures [tran {fx_rise 2n fx_rise2 5n fx_switch 60n}]
+    list [benchrun::near [dict get $figures delay_ns] [lag_delay 5e-9] 0.1] \
+        [benchrun::near [dict get $figures delay_rise_ns] [lag_delay 2e-9] 0.1] \
+        [benchrun::near [dict get $figures delay_again_ns] [lag_delay 5e-9] 0.1]
+} -result {1 1 1}
 test mod_tran-past {delay just past 8 ns} -body {
     set delay [dict get [tran {fx_rise 11.5n}] delay_ns]
     list [expr {$delay > 8.0}] [benchrun::near $delay [lag_delay 11.5e-9] 0.15]
