@@ -64,7 +64,7 @@ The curvature is worst at -40 C, where the trimmed tail gives r near 3 and the p
 
 The delay is about twice the row at every condition, and the rising edge sets it. On the schematic, which carries neither junction nor wiring capacitance, it was 5 to 7 ns. After extraction x carries about 60 to 70 fF, 32 fF of it wiring. In the saturated-low state the x clamp holds x at about 0.5 V (0.33 V at ss and 125 C), and x must rise to the MXD level near 1.1 to 1.36 V before the output crosses. The pair drain d1 must fall about 0.5 V at the same time, and the source of the MXO cascode floats up while MXO carries no current and must be pulled down before output current flows.
 
-Probes on edited copies of the extracted netlist show where the time goes. Without any wiring capacitance the delay is 7.0 ns at tt and 27 C. Smaller x devices, a small keeper on the cascode sources and narrower x cascodes together bring ss and 125 C to 10.5 ns, and to 6.5 ns only with the wiring also removed. Narrower x-side cascodes break level_spread at ff and 125 C. A clamp that holds x closer softens the knee and raises curvature. The clipping node therefore needs a change of topology, not only sizing, and the delay row stays open.
+Probes on edited copies of the extracted netlist show where the time goes. Without any wiring capacitance the delay is 7.0 ns at tt and 27 C. Smaller x devices, a small keeper on the cascode sources and narrower x cascodes together bring ss and 125 C to 10.5 ns, and to 6.5 ns only with the wiring also removed. Narrower x-side cascodes break level_spread at ff and 125 C. A clamp that holds x closer softens the knee and raises curvature. An active x clamp was also tried, with an nfet sense device on x driving the clamp gate and matched floor sources to keep the low level. After extraction it gave 8.4 to 10.7 ns on the first rising edge, every mod_dc row other than curvature still met, but 10.8 to 20.3 ns on a second rising edge after 20 to 40 ns low, because the sense stage runs on 250 nA and its gate node recovers slowly. It was not kept, and mod_tran now times a second rising edge for that reason. The present design gives 10.3 to 15.3 ns on that edge. The clipping node therefore needs a change of topology, not only sizing, and the delay row stays open.
 
 ## Crossings
 
