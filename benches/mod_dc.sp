@@ -41,7 +41,7 @@ set vref = "$&vref_nom"
 * sweep the tail DAC end points and the middle
 foreach scale 0.65 1.0 1.35
   alter vscale dc = $scale
-  dc vdiff -0.4 0.4 0.008
+  dc vdiff -0.4 0.4 0.005
   let isink = -i(vout)
   meas dc vdown when isink=$ilow
   meas dc vup when isink=$ihigh
@@ -63,7 +63,7 @@ if st > 1.35
 end
 set st = "$&st"
 alter vscale dc = $st
-dc vdiff -0.4 0.4 0.008
+dc vdiff -0.4 0.4 0.005
 let isink = -i(vout)
 meas dc vdown when isink=$ilow
 meas dc vup when isink=$ihigh
@@ -86,7 +86,7 @@ set stp = "$&stp"
 
 * write the transfer at the target setting and 8 tail steps either side
 alter vscale dc = $stm
-dc vdiff -0.5 0.5 0.005
+dc vdiff -0.5 0.5 0.004
 let isink = -i(vout)
 let ixclamp = -i(vdc)
 let iyclamp = i(vsc)
@@ -94,7 +94,7 @@ let idd = -i(vdd) - i(vdc)
 wrdata mod_dc_minus isink ixclamp iyclamp idd
 
 alter vscale dc = $stp
-dc vdiff -0.5 0.5 0.005
+dc vdiff -0.5 0.5 0.004
 let isink = -i(vout)
 let ixclamp = -i(vdc)
 let iyclamp = i(vsc)
@@ -102,7 +102,7 @@ let idd = -i(vdd) - i(vdc)
 wrdata mod_dc_plus isink ixclamp iyclamp idd
 
 alter vscale dc = $st
-dc vdiff -0.5 0.5 0.005
+dc vdiff -0.5 0.5 0.004
 let isink = -i(vout)
 let ixclamp = -i(vdc)
 let iyclamp = i(vsc)
@@ -117,7 +117,7 @@ set lowedge = "$&lowedge"
 set side = 0
 foreach edge $lowedge 0 $half
   alter vdiff dc = $edge
-  dc vcm 1.5 3.3 0.02
+  dc vcm 1.5 3.3 0.01
   let isink = -i(vout)
   wrdata mod_dc_window$side isink
   let next = $side + 1

@@ -9,11 +9,6 @@ proc near {value expected tolerance} {
     benchrun::near $value $expected $tolerance
 }
 
-# The window sweep has 20 mV steps, so a margin reads up to 20 mV low.
-proc within {value low high} {
-    expr {$value >= $low && $value <= $high}
-}
-
 # ideal segment
 test mod_dc-ideal {ideal clipped line gives the set figures} -body {
     set figures [dc {}]
@@ -25,7 +20,7 @@ test mod_dc-ideal {ideal clipped line gives the set figures} -body {
         [near [dict get $figures level_spread_pct] 0.0 0.01] \
         [expr {[dict get $figures curvature_pct] < 0.005}] \
         [near [dict get $figures clamp_na] 7.0 0.01] \
-        [within [dict get $figures window_margin_mv] 730 750.5] \
+        [near [dict get $figures window_margin_mv] 750 2] \
         [near [dict get $figures idd_ua] 40.387 0.01]
 } -result {1 1 1 1 1 1 1 1 1 1}
 
@@ -66,16 +61,16 @@ test mod_dc-clamp-past {clamp just past 20 nA} -body {
 
 # pair window, nearer edge below and above
 test mod_dc-window-low {lower edge nearer} -body {
-    within [dict get [dc {fx_wlo 1.9 fx_whi 3.1}] window_margin_mv] 530 550.5
+    near [dict get [dc {fx_wlo 1.9 fx_whi 3.1}] window_margin_mv] 550 2
 } -result 1
 test mod_dc-window-high {upper edge nearer} -body {
-    within [dict get [dc {fx_wlo 1.8 fx_whi 2.95}] window_margin_mv] 480 500.5
+    near [dict get [dc {fx_wlo 1.8 fx_whi 2.95}] window_margin_mv] 500 2
 } -result 1
-# The window sweep has 20 mV steps and a sharp edge is placed at the last good point,
-# so a true margin of 45 mV reads between 25 and 45 mV.
+# The window sweep has 10 mV steps and a sharp edge is placed at the last good point,
+# so a true margin of 45 mV reads between 35 and 45 mV.
 test mod_dc-window-past {margin just under 50 mV} -body {
     set margin [dict get [dc {fx_whi 2.495}] window_margin_mv]
-    expr {$margin < 50 && $margin >= 25}
+    expr {$margin < 50 && $margin >= 35}
 } -result 1
 
 # gm and the target tail setting

@@ -37,11 +37,11 @@ Both benches are plain ngspice decks that `signoff` runs on the extracted netlis
 | level_spread_pct | mod_dc | the difference of the magnitudes of the two levels, as a share of the 2 uA Icut |
 | curvature_pct | mod_dc | largest deviation of the transfer from clamp(g * (v - v0)) between the measured levels, with g and v0 chosen to minimise it, over -0.45 to +0.45 V, as a share of the pwl8 swing of 16 Icut. The larger of the figures at tail_scale and 8 steps either side |
 | clamp_na | mod_dc | the largest of the x clamp current at balance and at +0.45 V and the y clamp current at +0.45 V |
-| window_margin_mv | mod_dc | distance from vrefp (2.45 V) to the nearest common-mode level at which the output at vinp - vrefp of 0 or plus or minus half a segment width moves by more than 1% of Icut from its value at 2.45 V, on a 20 mV sweep |
+| window_margin_mv | mod_dc | distance from vrefp (2.45 V) to the nearest common-mode level at which the output at vinp - vrefp of 0 or plus or minus half a segment width moves by more than 1% of Icut from its value at 2.45 V, on a 10 mV sweep |
 | idd_lo_ua, idd_active_ua, idd_hi_ua, idd_ua | mod_dc | current drawn from the 3.3 V rail (vdd, vdd_clamp and the two reference currents) at -0.45 V, balance and +0.45 V, with the design-point reference 2.5 uA at tail scale 1.35, and the largest of the three |
 | delay_ns | mod_tran | time from the input crossing the static mid-level point to the output crossing its mid level, for a ramp at 84.8 V/us (the steepest slope of a 0.3 to 3.0 V sine at 10 MHz), the largest of the rising edge, the falling edge and a second rising edge after 20 ns low, which shows a clamp that recovers slowly |
 
-The window sweep has 20 mV steps, so window_margin_mv reads up to 20 mV low. The supply figure counts the reference currents, because in the converter they come from the same rail through the bias cell.
+The window sweep has 10 mV steps, so window_margin_mv reads up to 10 mV low. The supply figure counts the reference currents, because in the converter they come from the same rail through the bias cell.
 
 ## Measured figures
 
