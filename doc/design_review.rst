@@ -23,7 +23,7 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
      - high
      - After trim the pair curvature is 0.26% of swing at r = 3, against 0.10% in the error budget. At ff and -40 C the trim lowers Itail to about 0.77 of nominal, r falls to 2.3 and the curvature reaches 0.57%.
      - r is held at 3 or more at the trimmed code at every condition (see R9), and the design point moves to r = 5 with Icut at 2 uA and Itail at 10 uA. The extracted module decides the curvature.
-     - Module sign-off rows curvature and gm_range_low and gm_range_high. gm_range is met. Curvature is missed at -40 C and 125 C (worst 0.156% at ff, -40 C, where r is near 3) and stands in signoff/pending. The size refusal test comes with ``kenseg size``.
+     - Module sign-off rows curvature and gm_range_low and gm_range_high. gm_range is met. Curvature is missed at -40 C and 125 C (worst 0.162% at ff, -40 C, where r is near 3) and stands in signoff/pending. The size refusal test comes with ``kenseg size``.
    * - R3
      - medium
      - A ladder from vdd to vss moves its top tap by 142 mV at 3.135 V. That is more than twice the reference DAC range, and about 3% of error after a trim at 3.3 V.

@@ -45,16 +45,16 @@ The window sweep has 10 mV steps, so window_margin_mv reads up to 10 mV low. The
 
 ## Measured figures
 
-The table below was made by `signoff run signoff/module.toml` on commit 58179d4 (2026-12-22), on the netlist that Magic extracted from the layout with wiring capacitance and no wiring resistance. DRC, LVS and PEX passed, the mirror_doubled fault was caught by level_spread, and the run ended in SIGNOFF OPEN. The cell measures 3,401 um2.
+The table below was made by `signoff run signoff/module.toml` on commit 65e47f0 (2026-12-22), on the netlist that Magic extracted from the layout with wiring capacitance and no wiring resistance. DRC, LVS and PEX passed, the mirror_doubled fault was caught by level_spread, and the run ended in SIGNOFF OPEN. The cell measures 3,401 um2.
 
 | row | unit | limit | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C | ff -40 C | ff 27 C | ff 125 C |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| level_spread | % | <= 2 | 0.3792 | 0.3934 | 0.4301 | 0.3086 | 0.1987 | 1.393 | 0.4387 | 0.5543 | 0.3359 |
-| gm_range_low | uA/V | <= 10.77 | 9.434 | 9.752 | 9.761 | 9.222 | 9.524 | 9.526 | 9.643 | 9.976 | 9.994 |
+| level_spread | % | <= 2 | 0.3792 | 0.3934 | 0.43 | 0.3086 | 0.1987 | 1.393 | 0.4386 | 0.5543 | 0.3359 |
+| gm_range_low | uA/V | <= 10.77 | 9.435 | 9.752 | 9.761 | 9.223 | 9.524 | 9.526 | 9.643 | 9.977 | 9.994 |
 | gm_range_high | uA/V | >= 13.04 | 13.87 | 13.91 | 13.53 | 13.54 | 13.56 | 13.18 | 14.2 | 14.25 | 13.87 |
-| curvature | % | <= 0.10 | 0.1356 | 0.07747 | 0.1134 | 0.124 | 0.05965 | 0.0892 | 0.1563 | 0.08624 | 0.1396 |
-| clamp_leak | nA | <= 20 | 0.01333 | 0.01395 | 0.04207 | 0.01258 | 0.01309 | 0.04116 | 0.01475 | 0.01492 | 0.0431 |
-| window | mV | >= 50 | 430.6 | 363.9 | 244.5 | 440.9 | 319.1 | 182.6 | 423.9 | 409.5 | 282.3 |
+| curvature | % | <= 0.10 | 0.141 | 0.07753 | 0.125 | 0.1202 | 0.05921 | 0.09505 | 0.1616 | 0.08929 | 0.1307 |
+| clamp_leak | nA | <= 20 | 0.01333 | 0.01395 | 0.04207 | 0.01258 | 0.01309 | 0.04116 | 0.01476 | 0.01492 | 0.0431 |
+| window | mV | >= 50 | 430.6 | 364.1 | 244.6 | 440.8 | 319.4 | 182.8 | 423.9 | 409.5 | 282.5 |
 | delay | ns | <= 8 | 12.83 | 12.68 | 15.95 | 13.12 | 13.01 | 16.44 | 12.55 | 12.38 | 15.47 |
 | module_current | uA | <= 60 | 53.43 | 51.87 | 49.93 | 53.19 | 51.59 | 49.66 | 53.64 | 52.14 | 50.19 |
 
