@@ -1,4 +1,4 @@
-* mod_dc segment module dc transfer
+* mod_dc segment module gm, curvature, window and supply
 * Defaults for a run by hand; signoff sets vdd, the models and the temperature.
 .param vdd=3.3
 .param vref=2.45 vmid=1.65 inom=2.5u icut=2u gmtarget=11.85u
@@ -88,26 +88,17 @@ set stp = "$&stp"
 alter vscale dc = $stm
 dc vdiff -0.5 0.5 0.004
 let isink = -i(vout)
-let ixclamp = -i(vdc)
-let iyclamp = i(vsc)
-let idd = -i(vdd) - i(vdc)
-wrdata mod_dc_minus isink ixclamp iyclamp idd
+wrdata mod_dc_minus isink
 
 alter vscale dc = $stp
 dc vdiff -0.5 0.5 0.004
 let isink = -i(vout)
-let ixclamp = -i(vdc)
-let iyclamp = i(vsc)
-let idd = -i(vdd) - i(vdc)
-wrdata mod_dc_plus isink ixclamp iyclamp idd
+wrdata mod_dc_plus isink
 
 alter vscale dc = $st
 dc vdiff -0.5 0.5 0.004
 let isink = -i(vout)
-let ixclamp = -i(vdc)
-let iyclamp = i(vsc)
-let idd = -i(vdd) - i(vdc)
-wrdata mod_dc_target isink ixclamp iyclamp idd
+wrdata mod_dc_target isink
 
 * sweep the common mode at the centre and both active edges
 let half = $icut/$target

@@ -13,17 +13,8 @@ set swing [expr {16 * $icut}]
 
 # read the transfers
 foreach name {minus target plus} {
-    set table($name) [measure::read_table [file join $folder mod_dc_$name] {v-sweep isink ixclamp iyclamp idd}]
+    set table($name) [measure::read_table [file join $folder mod_dc_$name] {v-sweep isink}]
 }
-set vdiff [dict get $table(target) v-sweep]
-set isink [dict get $table(target) isink]
-
-# saturated levels
-set high [measure::at $vdiff $isink $saturated]
-set low [measure::at $vdiff $isink -$saturated]
-measure::figure icut_hi_ua [expr {$high * 1e6}]
-measure::figure icut_lo_ua [expr {$low * 1e6}]
-measure::figure level_spread_pct [expr {100.0 * abs(abs($high) - abs($low)) / $icut}]
 
 # curvature at the target tail setting and 8 steps either side
 set worst 0.0
@@ -39,12 +30,6 @@ foreach name {minus target plus} {
     set worst [expr {max($worst, $percent)}]
 }
 measure::figure curvature_pct $worst
-
-# clamp currents where their diodes conduct
-set clampX [dict get $table(target) ixclamp]
-set clampY [dict get $table(target) iyclamp]
-set leak [expr {max(abs([measure::at $vdiff $clampX 0.0]), abs([measure::at $vdiff $clampX $saturated]), abs([measure::at $vdiff $clampY $saturated]))}]
-measure::figure clamp_na [expr {$leak * 1e9}]
 
 # pair window with the active region, 1% of Icut from the level at vref
 set margins {}

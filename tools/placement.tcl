@@ -39,6 +39,7 @@ proc deck {corner} {
     set p sky130_fd_pr__pfet_g5v0d10v5
     set lines [list "* placement sweeps at $corner" ".lib $lib $corner" \
         ".include [file join $root build netlist module.spice]" \
+        ".include [file join $root benches continuation.spice]" \
         "Vdd vdd 0 3.3" "Vdc vdd_clamp 0 3.3" "Vsc vss_clamp 0 0" "Vout iout 0 1.65" \
         "Vcm vrefp 0 2.45" "Vdiff vdiff 0 0" "Ein vinp vrefp vdiff 0 1" \
         "Itail vdd itail 2.5u" "Icut vdd icut 2u" \

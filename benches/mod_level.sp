@@ -1,0 +1,88 @@
+* mod_level segment module levels and clamps
+* Defaults for a run by hand; signoff sets vdd, the models and the temperature.
+.param vdd=3.3
+.param vref=2.45 vmid=1.65 inom=2.5u icut=2u gmtarget=11.85u
+.csparam vref_nom={vref}
+.csparam icut_nom={icut}
+.csparam gm_target={gmtarget}
+
+* supplies and output held at mid-rail
+Vdd vdd 0 {vdd}
+Vdc vdd_clamp 0 {vdd}
+Vsc vss_clamp 0 0
+Vout iout 0 {vmid}
+
+* inputs: vinp = vrefp + vdiff
+Vcm vrefp 0 {vref}
+Vdiff vdiff 0 0
+Ein vinp vrefp vdiff 0 1
+
+* bias references
+* The tail reference follows the bias cell law inom*(T/300.15 K)^1.75 when vlaw is 1,
+* and stays at inom when vlaw is 0. vscale is the tail DAC setting (0.65 to 1.35).
+Vscale vscale 0 1
+Vlaw vlaw 0 1
+Btail vdd itail I={inom}*v(vscale)*(v(vlaw)*pow((temper+273.15)/300.15,1.75)+1-v(vlaw))
+Icut vdd icut {icut}
+
+Xdut vinp vrefp iout itail icut vdd_clamp vss_clamp vdd 0 module
+
+.control
+set wr_singlescale
+set wr_vecnames
+let ilow = -icut_nom/2
+let ihigh = icut_nom/2
+set ilow = "$&ilow"
+set ihigh = "$&ihigh"
+set icut = "$&icut_nom"
+set target = "$&gm_target"
+set vref = "$&vref_nom"
+
+* measure gm at the middle tail setting
+dc vdiff -0.4 0.4 0.005
+let isink = -i(vout)
+meas dc vdown when isink=$ilow
+meas dc vup when isink=$ihigh
+let gm_uav = $icut/(vup - vdown)*1e6
+print gm_uav
+
+* find the tail setting that gives the target gm, refined once
+let st = ($target/(gm_uav*1e-6))^2
+if st < 0.65
+  let st = 0.65
+end
+if st > 1.35
+  let st = 1.35
+end
+set st = "$&st"
+alter vscale dc = $st
+dc vdiff -0.4 0.4 0.005
+let isink = -i(vout)
+meas dc vdown when isink=$ilow
+meas dc vup when isink=$ihigh
+let gm = $icut/(vup - vdown)
+let tail_scale = $st*($target/gm)^2
+
+* The trim reaches no setting outside the DAC range, so the search stops at its ends.
+if tail_scale < 0.65
+  let tail_scale = 0.65
+end
+if tail_scale > 1.35
+  let tail_scale = 1.35
+end
+print tail_scale
+set st = "$&tail_scale"
+
+* write the transfer at the target setting
+alter vscale dc = $st
+dc vdiff -0.5 0.5 0.004
+let isink = -i(vout)
+let ixclamp = -i(vdc)
+let iyclamp = i(vsc)
+let idd = -i(vdd) - i(vdc)
+wrdata mod_level_target isink ixclamp iyclamp idd
+
+echo "icut $icut" > mod_level_setup.txt
+echo "vref $vref" >> mod_level_setup.txt
+.endc
+.end
