@@ -27,21 +27,61 @@ The tail is four units of the tail reference device and each sink two, so Itail 
 
 ## Benches
 
-Both benches are plain ngspice decks that `signoff` runs on the extracted netlist. The tail reference follows the bias law that the bias cell must provide, 2.5 uA * (T / 300.15 K)^1.75, which holds the pair gm near the target from -40 to 125 C. The tail DAC setting is modelled as a scale on that current from 0.65 to 1.35, in steps of 1.1%.
+The benches are plain ngspice decks that `signoff` runs on the extracted netlist. mod_level holds the sweeps that the level and clamp rows read, so a fault that only moves the levels reruns that bench alone, and mod_dc holds the rest. The tail reference follows the bias law that the bias cell must provide, 2.5 uA * (T / 300.15 K)^1.75, which holds the pair gm near the target from -40 to 125 C. The tail DAC setting is modelled as a scale on that current from 0.65 to 1.35, in steps of 1.1%.
 
 | figure | bench | definition |
 |---|---|---|
-| gm_uav, gm_code0_uav, gm_code63_uav | mod_dc | Icut divided by the input step between the points where the sunk current crosses -Icut/2 and +Icut/2, at tail scales 1.0, 0.65 and 1.35 |
-| tail_scale | mod_dc | tail scale that gives the 11.85 uA/V target, found from gm_uav and refined once |
-| icut_hi_ua, icut_lo_ua | mod_dc | sunk current at vinp - vrefp = +0.45 V and -0.45 V, at tail_scale |
-| level_spread_pct | mod_dc | the difference of the magnitudes of the two levels, as a share of the 2 uA Icut |
+| gm_uav, gm_code0_uav, gm_code63_uav | mod_dc (gm_uav in mod_level too) | Icut divided by the input step between the points where the sunk current crosses -Icut/2 and +Icut/2, at tail scales 1.0, 0.65 and 1.35 |
+| tail_scale | mod_level, mod_dc | tail scale that gives the 11.85 uA/V target, found from gm_uav and refined once |
+| icut_hi_ua, icut_lo_ua | mod_level | sunk current at vinp - vrefp = +0.45 V and -0.45 V, at tail_scale |
+| level_spread_pct | mod_level | the difference of the magnitudes of the two levels, as a share of the 2 uA Icut |
 | curvature_pct | mod_dc | largest deviation of the transfer from clamp(g * (v - v0)) between the measured levels, with g and v0 chosen to minimise it, over -0.45 to +0.45 V, as a share of the pwl8 swing of 16 Icut. The larger of the figures at tail_scale and 8 steps either side |
-| clamp_na | mod_dc | the largest of the x clamp current at balance and at +0.45 V and the y clamp current at +0.45 V |
+| clamp_na | mod_level | the largest of the x clamp current at balance and at +0.45 V and the y clamp current at +0.45 V |
 | window_margin_mv | mod_dc | distance from vrefp (2.45 V) to the nearest common-mode level at which the output at vinp - vrefp of 0 or plus or minus half a segment width moves by more than 1% of Icut from its value at 2.45 V, on a 10 mV sweep |
 | idd_lo_ua, idd_active_ua, idd_hi_ua, idd_ua | mod_dc | current drawn from the 3.3 V rail (vdd, vdd_clamp and the two reference currents) at -0.45 V, balance and +0.45 V, with the design-point reference 2.5 uA at tail scale 1.35, and the largest of the three |
 | delay_ns | mod_tran | time from the input crossing the static mid-level point to the output crossing its mid level, for a ramp at 84.8 V/us (the steepest slope of a 0.3 to 3.0 V sine at 10 MHz), the largest of the rising edge, the falling edge and a second rising edge after 20 ns low, which shows a clamp that recovers slowly |
 
 The window sweep has 10 mV steps, so window_margin_mv reads up to 10 mV low. The supply figure counts the reference currents, because in the converter they come from the same rail through the bias cell.
+
+## Simulation speed
+
+`signoff` runs every deck under the kit's HSPICE compatibility mode (ngbehavior=hsa), which the sky130 models need for their nf convention. In that mode ngspice 45 solves every point of a dc sweep as a new operating point from its junction start, instead of starting from the previous point. The module does not converge from the junction start by plain Newton iteration even with 2,000 iterations, so every point fell back to dynamic gmin stepping, about 0.1 s a point on the extracted cell. Nodesets showed that the cascoded diode nodes pc, tb and xa are the ones that need a start value. The redrawn module can remove that need, but the decks must not depend on it.
+
+A circuit that holds an event-driven instance takes the mixed-mode path of ngspice, which starts each point from the previous solution and falls back to a full operating point only where that fails, as ngspice does without the compatibility mode. benches/continuation.spice adds such an instance (an idle adc_bridge), and signoff/module.toml includes it in every simulation. The compatibility mode stays on. Note that ngspice lowers trtol to 1 for a circuit with such an instance, which tightens the transient time step. The mod_tran step is bounded at 0.05 ns, so its figures did not move. tests/continuation.test holds both paths on the schematic module, so a change of ngspice that removes the mixed-mode path is seen.
+
+| bench, one condition, extracted cell | before | after |
+|---|---|---|
+| 161-point sweep of vdiff, tt and 27 C | 18.7 s | 2.1 s |
+| mod_tran, tt and 27 C | 42.6 s | 7.9 s |
+| mod_dc, tt and 27 C | about 230 s | 11.5 s |
+
+The CPU times above are single ngspice runs outside `signoff`, with the model load included. The whole module sign-off took 248 CPU seconds and 61 s of wall time on eight cores after the change, and 5,372 CPU seconds before it on the same machine (the run before was slowed by other runs beside it, and took 42 CPU minutes in CI of commit eb3dab5).
+
+The table below compares every module figure of `signoff run signoff/module.toml` before the change (commit eb3dab5) and after it, at every condition, as before / after. Every figure moved by far less than its sweep step. The largest move of a voltage figure is 0.4 mV of window against its 10 mV step. The largest move of a current figure, 0.57% of curvature_minus_pct at tt and -40 C, is 0.26 nA of deviation, against the 48 nA that one 4 mV step of the transfer spans at 12 uA/V and the 1e-3 relative tolerance (2 nA) to which ngspice solves the 2 uA output.
+
+| figure | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C | ff -40 C | ff 27 C | ff 125 C | largest change |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gm_code0_uav | 9.435 / 9.437 | 9.752 / 9.753 | 9.761 / 9.762 | 9.223 / 9.225 | 9.524 / 9.525 | 9.526 / 9.527 | 9.643 / 9.646 | 9.977 / 9.978 | 9.994 / 9.994 | 0.03% |
+| gm_uav | 11.94 / 11.94 | 12.07 / 12.07 | 11.88 / 11.88 | 11.65 / 11.66 | 11.78 / 11.78 | 11.59 / 11.59 | 12.21 / 12.21 | 12.36 / 12.36 | 12.18 / 12.18 | 0.02% |
+| gm_code63_uav | 13.87 / 13.87 | 13.91 / 13.91 | 13.53 / 13.53 | 13.54 / 13.54 | 13.56 / 13.56 | 13.18 / 13.18 | 14.2 / 14.2 | 14.25 / 14.25 | 13.87 / 13.88 | 0.01% |
+| tail_scale | 0.9861 / 0.9859 | 0.9627 / 0.9626 | 0.9938 / 0.9937 | 1.033 / 1.033 | 1.013 / 1.013 | 1.052 / 1.051 | 0.9438 / 0.9435 | 0.9173 / 0.9172 | 0.9416 / 0.9415 | 0.03% |
+| icut_hi_ua | 2.027 / 2.027 | 2.03 / 2.03 | 2.018 / 2.018 | 2.023 / 2.023 | 2.024 / 2.024 | 1.996 / 1.996 | 2.03 / 2.03 | 2.036 / 2.036 | 2.036 / 2.036 | 0.00% |
+| icut_lo_ua | -2.019 / -2.019 | -2.022 / -2.022 | -2.027 / -2.027 | -2.017 / -2.017 | -2.02 / -2.02 | -2.024 / -2.024 | -2.021 / -2.021 | -2.025 / -2.025 | -2.029 / -2.029 | 0.00% |
+| level_spread_pct | 0.3792 / 0.3792 | 0.3934 / 0.3935 | 0.43 / 0.4294 | 0.3086 / 0.3086 | 0.1987 / 0.1988 | 1.393 / 1.393 | 0.4386 / 0.4386 | 0.5543 / 0.5543 | 0.3359 / 0.3363 | 0.13% |
+| curvature_minus_pct | 0.141 / 0.1418 | 0.07587 / 0.07604 | 0.09872 / 0.09876 | 0.1202 / 0.1204 | 0.05921 / 0.05926 | 0.0806 / 0.08062 | 0.1616 / 0.1618 | 0.08929 / 0.08931 | 0.1187 / 0.1187 | 0.57% |
+| curvature_target_pct | 0.1146 / 0.1148 | 0.06855 / 0.06868 | 0.1092 / 0.1092 | 0.1065 / 0.1066 | 0.0545 / 0.05456 | 0.0833 / 0.08334 | 0.1261 / 0.1262 | 0.08775 / 0.08776 | 0.122 / 0.122 | 0.19% |
+| curvature_plus_pct | 0.0994 / 0.09952 | 0.07753 / 0.07767 | 0.125 / 0.125 | 0.09342 / 0.09347 | 0.05699 / 0.0571 | 0.09505 / 0.0951 | 0.1088 / 0.1089 | 0.07852 / 0.07851 | 0.1307 / 0.1307 | 0.19% |
+| curvature_pct | 0.141 / 0.1418 | 0.07753 / 0.07767 | 0.125 / 0.125 | 0.1202 / 0.1204 | 0.05921 / 0.05926 | 0.09505 / 0.0951 | 0.1616 / 0.1618 | 0.08929 / 0.08931 | 0.1307 / 0.1307 | 0.57% |
+| clamp_na | 0.01333 / 0.01333 | 0.01395 / 0.01393 | 0.04207 / 0.04204 | 0.01258 / 0.01258 | 0.01309 / 0.01307 | 0.04116 / 0.04114 | 0.01476 / 0.01478 | 0.01492 / 0.0149 | 0.0431 / 0.04308 | 0.18% |
+| window_margin_mv | 430.6 / 430.5 | 364.1 / 364.5 | 244.6 / 244.5 | 440.8 / 440.7 | 319.4 / 319.8 | 182.8 / 182.7 | 423.9 / 423.9 | 409.5 / 409.9 | 282.5 / 282.4 | 0.11% |
+| idd_lo_ua | 48.98 / 48.98 | 47.89 / 47.89 | 44.18 / 44.18 | 48.87 / 48.87 | 47.83 / 47.83 | 44.43 / 44.43 | 49.08 / 49.08 | 47.91 / 47.91 | 43.87 / 43.87 | 0.00% |
+| idd_active_ua | 44.86 / 44.86 | 44.86 / 44.86 | 44.56 / 44.56 | 44.8 / 44.8 | 44.81 / 44.81 | 44.56 / 44.56 | 44.91 / 44.91 | 44.91 / 44.91 | 44.54 / 44.54 | 0.00% |
+| idd_hi_ua | 53.43 / 53.43 | 51.87 / 51.87 | 49.93 / 49.93 | 53.19 / 53.19 | 51.59 / 51.59 | 49.66 / 49.66 | 53.64 / 53.64 | 52.14 / 52.14 | 50.19 / 50.19 | 0.00% |
+| idd_ua | 53.43 / 53.43 | 51.87 / 51.87 | 49.93 / 49.93 | 53.19 / 53.19 | 51.59 / 51.59 | 49.66 / 49.66 | 53.64 / 53.64 | 52.14 / 52.14 | 50.19 / 50.19 | 0.00% |
+| delay_rise_ns | 12.83 / 12.83 | 12.68 / 12.68 | 15.95 / 15.95 | 13.12 / 13.12 | 13.01 / 13.01 | 16.44 / 16.44 | 12.55 / 12.55 | 12.38 / 12.38 | 15.47 / 15.47 | 0.00% |
+| delay_fall_ns | 6.076 / 6.076 | 3.756 / 3.756 | 8.718 / 8.718 | 6.342 / 6.342 | 4.332 / 4.332 | 9.077 / 9.077 | 5.899 / 5.899 | 3.323 / 3.323 | 7.896 / 7.896 | 0.01% |
+| delay_again_ns | 10.52 / 10.52 | 11.84 / 11.84 | 14.97 / 14.97 | 10.79 / 10.79 | 12.13 / 12.13 | 15.29 / 15.29 | 10.27 / 10.27 | 11.58 / 11.58 | 14.61 / 14.61 | 0.00% |
+| delay_ns | 12.83 / 12.83 | 12.68 / 12.68 | 15.95 / 15.95 | 13.12 / 13.12 | 13.01 / 13.01 | 16.44 / 16.44 | 12.55 / 12.55 | 12.38 / 12.38 | 15.47 / 15.47 | 0.00% |
 
 ## Measured figures
 
