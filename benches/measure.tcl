@@ -159,12 +159,27 @@ proc measure::band_edges {xs ys centre tolerance} {
     set reference [at $xs $ys $centre]
     set below [expr {$centre - [lindex $xs 0]}]
     set above [expr {[lindex $xs end] - $centre}]
-    set previous {}
+
+    # Put the centre into the sweep, so that a band narrower than the sample step still has edges
+    set sweepX {}
+    set sweepY {}
+    set placed 0
     foreach x $xs y $ys {
+        if {!$placed && $x >= $centre} {
+            lappend sweepX $centre
+            lappend sweepY $reference
+            set placed 1
+        }
+        lappend sweepX $x
+        lappend sweepY $y
+    }
+
+    set previous {}
+    foreach x $sweepX y $sweepY {
         set excess [expr {abs($y - $reference) - $tolerance}]
         if {$previous ne {}} {
             lassign $previous x0 e0
-            if {$e0 <= 0 && $excess > 0 && $x > $centre} {
+            if {$e0 <= 0 && $excess > 0 && $x >= $centre} {
                 set edge [expr {$x0 + ($x - $x0) * (0 - $e0) / ($excess - $e0)}]
                 set above [expr {min($above, $edge - $centre)}]
             }

@@ -9,6 +9,11 @@ proc close_to {value expected {tolerance 1e-9}} {
     expr {abs($value - $expected) <= $tolerance * max(1.0, abs($expected))}
 }
 
+# close_to holds figures below 1 to an absolute tolerance, which cannot see a change in a current.
+proc near_ratio {value expected tolerance} {
+    expr {abs($value / $expected - 1.0) <= $tolerance}
+}
+
 # hand figures
 test equations-gm {device gm at its current} -body {
     close_to [kenseg::eq::gm 2.5e-5 5e-6] 2.2360680e-5 1e-6
@@ -36,6 +41,14 @@ test equations-max-tail-window {largest tail inverts Vmin, both orders} -body {
         [close_to [kenseg::eq::max_tail_window 1.8571068 2e-5 8e-5 0.9] 10e-6 1e-5] \
         [kenseg::eq::max_tail_window 0.8 8e-5 2e-5 0.9]
 } -result {1 1 0.0}
+test equations-max-tail-window-tail-wide {largest tail by hand, beta1 above beta2} -body {
+    # root terms 50 and 100, (0.3 / 150)^2
+    near_ratio [kenseg::eq::max_tail_window 1.2 4e-4 5e-5 0.9] 4e-6 1e-9
+} -result 1
+test equations-max-tail-window-pair-wide {largest tail by hand, beta2 above beta1} -body {
+    # root terms 100 and 50, (0.3 / 150)^2
+    near_ratio [kenseg::eq::max_tail_window 1.2 1e-4 2e-4 0.9] 4e-6 1e-9
+} -result 1
 test equations-threshold {body effect} -body {
     close_to [kenseg::eq::threshold 0.8 0.75 0.8 1.0] 1.1354102 1e-6
 } -result 1
@@ -53,6 +66,12 @@ test equations-follower-gain {gain with body transconductance} -body {
     list [close_to [kenseg::eq::follower_gain 1.0 0.25] 0.8] \
         [close_to [kenseg::eq::gmb_share 0.8 0.8 0.8] [expr {0.8 / (2 * sqrt(1.6))}]]
 } -result {1 1}
+test equations-gmb-share-floor {body bias below zero counts as zero} -body {
+    # 0.8 / (2 sqrt(0.64)) is 0.5, then 0.8 / (2 sqrt(1.0))
+    list [near_ratio [kenseg::eq::gmb_share 0.8 0.64 0.0] 0.5 1e-9] \
+        [near_ratio [kenseg::eq::gmb_share 0.8 0.64 -0.3] 0.5 1e-9] \
+        [near_ratio [kenseg::eq::gmb_share 0.8 0.64 0.36] 0.4 1e-9]
+} -result {1 1 1}
 test equations-error {error current of the paper's 18-module tolerances} -body {
     close_to [kenseg::eq::error_current 100e-9 0.4e-6 30e-6 4e-6] 153.3333e-9 1e-6
 } -result 1

@@ -87,3 +87,20 @@ test targets-fitted-arctan {fitted breakpoints keep their order and beat the equ
     list [expr {$fitted eq [lsort -real $fitted]}] \
         [expr {[kenseg::target::inherent_error arctan $fitted 0.3 3.0 3.3 input] < [kenseg::target::inherent_error arctan $chords 0.3 3.0 3.3 input]}]
 } -result {1 1}
+
+# tie rule of the golden-section search
+# Over a stretch of positions of the last vertex, the local error is held by the sample at its
+# neighbour, where the line sits at level 0 whatever the last vertex does. The two probes tie there,
+# a tie keeps the upper bracket, and the vertex settles at the top of the stretch. This case pins that rule.
+puts "targets: fitting two arctan segments on the output error"
+test targets-fitted-tie {a vertex on a flat local error settles at its upper end} -body {
+    lassign [kenseg::target::fitted arctan 0.3 3.0 3.3 2 output] first middle last
+    set held [expr {abs([kenseg::target::current arctan $middle 0.3 3.0 3.3 1.0])}]
+    set errors {}
+    foreach shift {0.0 -1e-3 1e-3} {
+        set points [list $first $middle [expr {$last + $shift}]]
+        lappend errors [kenseg::target::deviation arctan $points $middle 3.0 0.3 3.0 3.3 output]
+    }
+    lassign $errors here below above
+    list [expr {$here == $held}] [expr {$below == $here}] [expr {$above > $here}]
+} -result {1 1 1}

@@ -1,0 +1,127 @@
+# Bench measurement helpers
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches measure.tcl]
+
+# measure::fail ends the process, which would end the whole run, so it raises an error here instead.
+proc measure::fail {message} {
+    error $message
+}
+
+proc near_list {values expected tolerance} {
+    if {[llength $values] != [llength $expected]} {
+        return 0
+    }
+    foreach value $values reference $expected {
+        if {abs($value - $reference) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# report the figures of a miss
+proc all_near {values expected tolerance} {
+    set held [near_list $values $expected $tolerance]
+    if {!$held} {
+        puts "  got $values, expected $expected"
+    }
+    return $held
+}
+
+# crossings
+puts "measure: crossings and slices"
+test measure-crossing-first {first of three crossings} -body {
+    # crosses 1 at 0.5, 1.5 and 2.5
+    measure::crossing {0 1 2 3} {0 2 0 2} 1.0
+} -result 0.5
+test measure-crossing-sample {level on a sample} -body {
+    # meets 2 at the third sample
+    measure::crossing {0 1 2 3} {0 1 2 3} 2.0
+} -result 2.0
+# The first pair is tiny and of one sign, and its product underflows to zero. A sign test that
+# took a zero product for a crossing would stop there instead of at the true crossing.
+test measure-crossing-underflow {a same-sign pair whose product underflows is no crossing} -body {
+    # halfway between 1 and -1
+    measure::crossing {0 1 2 3} {1e-200 2e-200 1.0 -1.0} 0.0
+} -result 2.5
+test measure-crossing-none {a sweep that never reaches the level fails} -body {
+    measure::crossing {0 1 2} {0 1 2} 5.0
+} -returnCodes error -result {the sweep never crosses 5.0}
+
+# slices keep both end samples
+test measure-slice-ends {samples on both limits are kept} -body {
+    measure::slice {0 1 2 3 4 5 6} {0 10 20 30 40 50 60} 1 5
+} -result {{1 2 3 4 5} {10 20 30 40 50}}
+test measure-slice-short {fewer than three samples fail} -body {
+    measure::slice {0 1 2 3} {0 1 2 3} 1.5 2.5
+} -returnCodes error -result {fewer than 3 points between 1.5 and 2.5}
+
+# worst deviation, above and below the model
+puts "measure: deviation and clipped-line fits"
+test measure-deviation-above {worst point above the model} -body {
+    # model -0.5 0 0.5, misses 0.1 0.3 0
+    all_near [measure::deviation {-1 0 1} {-0.4 0.3 0.5} 1.0 0.0 -0.5 0.5] 0.3 1e-12
+} -result 1
+test measure-deviation-below {worst point below the model} -body {
+    # model -0.5 0 0.5, misses 0.2 0.1 0
+    all_near [measure::deviation {-1 0 1} {-0.7 0.1 0.5} 1.0 0.0 -0.5 0.5] 0.2 1e-12
+} -result 1
+
+# clipped-line fits
+# Levels of 0 and 2 put the centre a full volt below the mid-level crossing, so a wrong start
+# gain moves the start centre further than the search can reach.
+test measure-clip-exact {an exact clipped line fits with no error} -body {
+    # clamp(x, 0, 2) is gain 1, centre 0
+    set xs {}
+    set ys {}
+    for {set step -10} {$step <= 30} {incr step} {
+        set x [expr {$step / 10.0}]
+        lappend xs $x
+        lappend ys [expr {min(2.0, max(0.0, $x))}]
+    }
+    all_near [measure::clip_fit $xs $ys 0.0 2.0] {0.0 1.0 0.0} 1e-12
+} -result 1
+test measure-clip-bump {a narrow bump leaves half its height} -body {
+    # bump 0.1 at x = 0.2 on gain 2 gives 0.05, centre -0.025
+    set xs {}
+    set ys {}
+    for {set step -10} {$step <= 10} {incr step} {
+        set x [expr {$step / 10.0}]
+        lappend xs $x
+        lappend ys [expr {min(1.0, max(-1.0, 2.0 * $x)) + ($step == 2 ? 0.1 : 0.0)}]
+    }
+    all_near [measure::clip_fit $xs $ys -1.0 1.0] {0.05 2.0 -0.025} 1e-5
+} -result 1
+
+# band edges, nearer side each way
+puts "measure: band edges"
+test measure-band-lower-nearer {lower edge nearer} -body {
+    # enters the band at 1.5, leaves it at 5.25
+    all_near [measure::band_edges {0 1 2 3 4 5 6} {4 2 0 0 0 0 4} 3.0 1.0] {1.5 2.25} 1e-12
+} -result 1
+test measure-band-upper-nearer {upper edge nearer} -body {
+    # enters the band at 0.75, leaves it at 4.5
+    all_near [measure::band_edges {0 1 2 3 4 5 6} {4 0 0 0 0 2 4} 3.0 1.0] {2.25 1.5} 1e-12
+} -result 1
+test measure-band-nearest {the edges nearest the centre are kept on each side} -body {
+    # entries at 0.75 and 2.75, exits at 6.25 and 8.25
+    all_near [measure::band_edges {0 1 2 3 4 5 6 7 8 9} {4 0 4 0 0 0 0 4 0 4} 4.0 1.0] {1.25 2.25} 1e-12
+} -result 1
+test measure-band-inside {a sweep inside the band gives the distances to its ends} -body {
+    all_near [measure::band_edges {0 1 2 3 4} {1 1 1 1 1} 1.5 1.0] {1.5 2.5} 1e-12
+} -result 1
+
+# band edges between samples
+test measure-band-coarse-centre {a band narrower than the sample step} -body {
+    # 4(x - 1) stays within 2 +- 1 from 1.25 to 1.75
+    near_list [measure::band_edges {0 1 2 3} {0 0 4 4} 1.5 1.0] {0.25 0.25} 1e-12
+} -result 1
+test measure-band-repeated-sample {a repeated sample outside the band below the centre} -body {
+    # enters the band at 1 + 0.8/1.8
+    near_list [measure::band_edges {0 1 1 2 3 4} {3 1.8 1.8 0 0 0} 3.0 1.0] [list [expr {2.0 - 0.8 / 1.8}] 1.0] 1e-12
+} -result 1
+test measure-band-step-at-centre {a step on a repeated sample at the centre} -body {
+    # leaves the band at the centre itself
+    near_list [measure::band_edges {0 1 1 2} {0 0 5 5} 1.0 1.0] {1.0 0.0} 1e-12
+} -result 1
