@@ -193,6 +193,104 @@ proc measure::band_edges {xs ys centre tolerance} {
     return [list $below $above]
 }
 
+# Step of a uniform sweep
+# A sweep whose steps differ by more than a thousandth fails, because the glitch search indexes it directly.
+proc measure::grid_step {xs} {
+    set count [llength $xs]
+    if {$count < 3} {
+        fail "a grid of $count points is too short"
+    }
+    set step [expr {([lindex $xs end] - [lindex $xs 0]) / ($count - 1)}]
+    if {$step <= 0} {
+        fail "the grid does not rise"
+    }
+    for {set k 1} {$k < $count} {incr k} {
+        set gap [expr {[lindex $xs $k] - [lindex $xs [expr {$k - 1}]]}]
+        if {abs($gap - $step) > 1e-3 * $step} {
+            fail "the grid is not uniform at point $k"
+        }
+    }
+    return $step
+}
+
+# Interpolate y at x on a uniform grid from x0
+proc measure::on_grid {x0 step ys x} {
+    set last [expr {[llength $ys] - 1}]
+    set position [expr {($x - $x0) / $step}]
+    if {$position < -1e-6 || $position > $last + 1e-6} {
+        fail "point $x lies outside the grid"
+    }
+    set k [expr {min(max(int(floor($position)), 0), $last - 1)}]
+    set fraction [expr {$position - $k}]
+    set y0 [lindex $ys $k]
+    expr {$y0 + ([lindex $ys [expr {$k + 1}]] - $y0) * $fraction}
+}
+
+# Charge of the departure of an output from the static transfer of its input delayed by delay
+# The times are a uniform grid, and so is the static sweep. A stride above 1 reads every
+# stride-th time point, which the delay search uses to save time.
+proc measure::departure {times vin iout staticX staticY from to delay {stride 1}} {
+    set t0 [lindex $times 0]
+    set step [expr {([lindex $times end] - $t0) / ([llength $times] - 1)}]
+    set s0 [lindex $staticX 0]
+    set staticStep [expr {([lindex $staticX end] - $s0) / ([llength $staticX] - 1)}]
+    set lowest [expr {min($s0, [lindex $staticX end])}]
+    set highest [expr {max($s0, [lindex $staticX end])}]
+    set first [expr {max(0, int(ceil(($from - $t0) / $step - 1e-9)))}]
+    set last [expr {min([llength $times] - 1, int(floor(($to - $t0) / $step + 1e-9)))}]
+    if {$last - $first < 2} {
+        fail "fewer than 3 points between $from and $to"
+    }
+    set charge 0.0
+    set previous {}
+    set last [expr {$first + ($last - $first) / $stride * $stride}]
+    for {set k $first} {$k <= $last} {incr k $stride} {
+        set earlier [expr {$t0 + $k * $step - $delay}]
+        set input [expr {$earlier <= $t0 ? [lindex $vin 0] : [on_grid $t0 $step $vin $earlier]}]
+        set input [expr {min(max($input, $lowest), $highest)}]
+        set gap [expr {abs([lindex $iout $k] - [on_grid $s0 $staticStep $staticY $input])}]
+        if {$previous ne {}} {
+            set charge [expr {$charge + 0.5 * ($gap + $previous) * $step * $stride}]
+        }
+        set previous $gap
+    }
+    return $charge
+}
+
+# Smallest departure charge over pure delays from 0 to longest, and that delay
+# A grid of 40 delays is refined by a golden-section search around its best point, both on
+# every stride-th time point, and the charge at the delay found is read on every point.
+proc measure::glitch {times vin iout staticX staticY from to longest {stride 1}} {
+    grid_step $times
+    grid_step $staticX
+    set best {}
+    for {set k 0} {$k <= 40} {incr k} {
+        set delay [expr {$longest * $k / 40.0}]
+        set charge [departure $times $vin $iout $staticX $staticY $from $to $delay $stride]
+        if {$best eq {} || $charge < [lindex $best 0]} {
+            set best [list $charge $delay]
+        }
+    }
+    set spacing [expr {$longest / 40.0}]
+    set a [expr {max(0.0, [lindex $best 1] - $spacing)}]
+    set b [expr {min($longest, [lindex $best 1] + $spacing)}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set round 0} {$round < 16} {incr round} {
+        set c [expr {$b - $ratio * ($b - $a)}]
+        set d [expr {$a + $ratio * ($b - $a)}]
+        if {[departure $times $vin $iout $staticX $staticY $from $to $c $stride] < [departure $times $vin $iout $staticX $staticY $from $to $d $stride]} {
+            set b $d
+        } else {
+            set a $c
+        }
+    }
+    set delay [expr {($a + $b) / 2.0}]
+    if {[departure $times $vin $iout $staticX $staticY $from $to $delay $stride] > [lindex $best 0]} {
+        set delay [lindex $best 1]
+    }
+    list [departure $times $vin $iout $staticX $staticY $from $to $delay] $delay
+}
+
 # Print a figure the way signoff reads it
 proc measure::figure {name value} {
     puts [format "%s = %.6g" $name $value]

@@ -40,12 +40,12 @@ foreach side {0 1 2} {
 }
 measure::figure window_margin_mv [expr {1000.0 * [tcl::mathfunc::min {*}$margins]}]
 
-# supply in each state at tail code 63
+# supply in each state at tail code 63 and the design-point reference
 set supply [measure::read_table [file join $folder mod_dc_supply] {v-sweep idd}]
 set states {}
 foreach state {lo active hi} point [list -$saturated 0.0 $saturated] {
     set value [expr {1e6 * [measure::at [dict get $supply v-sweep] [dict get $supply idd] $point]}]
-    measure::figure idd_${state}_ua $value
+    measure::figure idd_code63_${state}_ua $value
     lappend states $value
 }
-measure::figure idd_ua [tcl::mathfunc::max {*}$states]
+measure::figure idd_code63_ua [tcl::mathfunc::max {*}$states]

@@ -26,3 +26,13 @@ set clampX [dict get $table ixclamp]
 set clampY [dict get $table iyclamp]
 set leak [expr {max(abs([measure::at $vdiff $clampX 0.0]), abs([measure::at $vdiff $clampX $saturated]), abs([measure::at $vdiff $clampY $saturated]))}]
 measure::figure clamp_na [expr {$leak * 1e9}]
+
+# supply in each state at the trimmed tail
+set idd [dict get $table idd]
+set states {}
+foreach state {lo active hi} point [list -$saturated 0.0 $saturated] {
+    set value [expr {1e6 * [measure::at $vdiff $idd $point]}]
+    measure::figure idd_${state}_ua $value
+    lappend states $value
+}
+measure::figure idd_ua [tcl::mathfunc::max {*}$states]

@@ -20,7 +20,7 @@ test mod_dc-ideal {ideal clipped line gives the set figures} -body {
         [near [dict get $figures gm_code63_uav] [expr {11.85 * sqrt(1.35)}] 0.05] \
         [expr {[dict get $figures curvature_pct] < 0.005}] \
         [near [dict get $figures window_margin_mv] 750 2] \
-        [near [dict get $figures idd_ua] 40.387 0.01]
+        [near [dict get $figures idd_code63_ua] 40.387 0.01]
 } -result {1 1 1 1 1 1}
 test mod_level-ideal {ideal clipped line gives the set levels and clamps} -body {
     set figures [level {}]
@@ -29,8 +29,9 @@ test mod_level-ideal {ideal clipped line gives the set levels and clamps} -body 
         [near [dict get $figures icut_hi_ua] 2.0 0.001] \
         [near [dict get $figures icut_lo_ua] -2.0 0.001] \
         [near [dict get $figures level_spread_pct] 0.0 0.01] \
-        [near [dict get $figures clamp_na] 7.0 0.01]
-} -result {1 1 1 1 1 1}
+        [near [dict get $figures clamp_na] 7.0 0.01] \
+        [near [dict get $figures idd_ua] 39.512 0.01]
+} -result {1 1 1 1 1 1 1}
 
 # levels, both orders and just past the row
 test mod_level-level-high {high level larger than low} -body {
@@ -101,11 +102,22 @@ test mod_level-gm-reach-low {a target past the bottom code stops at 0.65, and th
     list [near [dict get $figures tail_scale] 0.65 1e-6] [near [dict get $figures level_spread_pct] 350 0.1]
 } -result {1 1}
 
-# supply just past 60 uA in the high state
-test mod_dc-supply-past {supply just past 60 uA} -body {
+# supply at code 63, and at the trimmed tail just past 50 uA with the larger state in both orders
+# The trimmed supply is ibase, ihigh in the high state, the 2.5 uA tail and 2 uA cut references and 12 nA of clamps.
+test mod_dc-supply-code63 {supply at tail code 63 and the design-point reference} -body {
     set figures [dc {fx_ibase 50.113u}]
-    list [near [dict get $figures idd_ua] 60.5 0.01] [near [dict get $figures idd_lo_ua] 55.5 0.01]
+    list [near [dict get $figures idd_code63_ua] 60.5 0.01] [near [dict get $figures idd_code63_lo_ua] 55.5 0.01]
 } -result {1 1}
+test mod_level-supply-past {trimmed supply just past 50 uA in the high state} -body {
+    set figures [level {fx_ibase 40.988u}]
+    list [near [dict get $figures idd_ua] 50.5 0.01] [near [dict get $figures idd_hi_ua] 50.5 0.01] \
+        [near [dict get $figures idd_lo_ua] 45.5 0.01]
+} -result {1 1 1}
+test mod_level-supply-low-state {trimmed supply picks the low state when it draws more} -body {
+    set figures [level {fx_ibase 40.988u fx_ihigh -5u}]
+    list [near [dict get $figures idd_ua] 45.5 0.01] [near [dict get $figures idd_lo_ua] 45.5 0.01] \
+        [near [dict get $figures idd_hi_ua] 40.5 0.01]
+} -result {1 1 1}
 
 # missing and garbled input
 test mod_dc-dead {a module with no gain fails} -body {

@@ -49,7 +49,7 @@ The device table lib/kenseg/devices.tcl is written by `tclsh tools/devices.tcl` 
 
 ## Placement study
 
-`tclsh tools/placement.tcl` sweeps the drawn module window and the PSF and NSF transfers in ngspice at every corner and temperature, chooses a follower chain for each pwl8 segment and writes doc/placement.md. It reads the trimmed tail codes from designs/pwl8/pwl8.params, so you run size first. It takes about four minutes. Note that the swept window, which follows the mod_dc window row, is narrower than the square-law window that size uses, and doc/placement.md decides where the two disagree.
+`tclsh tools/placement.tcl` sweeps the drawn module window and the PSF and NSF transfers in ngspice at every corner and temperature, chooses a follower chain for each pwl8 segment and writes doc/placement.md. It reads the trimmed tail codes from designs/pwl8/pwl8.params, so you run size first. It takes about half a minute. Note that the swept window, which follows the mod_dc window row, is narrower than the square-law window that size uses, and doc/placement.md decides where the two disagree.
 
 ## Prediction
 
