@@ -7,20 +7,21 @@ strip::cell module
 # Open the nfet group on the substrate
 strip::group nfet vss
 
-# Place the tail and Itail/2 sinks, MTD in the centre
-strip::add sinks -w 2 -l 4 \
-    -gates {itail itail itail itail | itail itail | itail itail itail} \
-    -columns {ky vss tb vss kx ta vss kx vss tb vss ky}
+# Place the tail and the Itail/4 sinks, the tail fingers about MTD
+strip::add sinks -w 4 -l 4 \
+    -gates {itail itail itail itail | itail itail itail} \
+    -columns {ky vss tb vss ta kx vss tb vss}
 
 # Place the vcn cascodes in the order of the sinks, and the vcn diode
 strip::add tail_cascodes -w 4 -l 1 \
-    -gates {vcn | vcn | vcn vcn | vcn | vcn | vcn | vcn vcn | vcn | vcn} \
-    -columns {xa x y ky tb cs tb kx x itail ta x kx tb cs tb ky y iout xb}
-strip::add vcn_diode -w 1 -l 6 -gates {vcn} -columns {vss vcn} -place left
+    -gates {vcn | vcn | vcn vcn | vcn | vcn vcn | vcn | vcn vcn} \
+    -columns {xa x ky y tb cs tb itail ta tb cs tb x kx iout xb iout}
+strip::add vcn_diode -w 0.5 -l 8 -gates {vcn} -columns {vss vcn} -place left
+strip::add tail_replica -w 1 -l 4 -gates {itail} -columns {vss vcpt} -place left
 
 # Place MXD beside MXO
-# A fault patch doubles MXO by setting this to 2, so keep it on a line of its own.
-set mxo_fingers 1
+# A fault patch doubles MXO by setting this to 4, so keep it on a line of its own.
+set mxo_fingers 2
 set columns {xa vss}
 for {set finger 1} {$finger <= $mxo_fingers} {incr finger} {
     lappend columns [lindex {vss xb} [expr {$finger % 2}]]
@@ -39,7 +40,7 @@ strip::add pair -w $pair_finger -l 4 \
 strip::add icut_sinks -w 2 -l 4 \
     -gates {icut icut | icut} \
     -columns {pc vss icut vss vcp}
-strip::add vby_sink -w 0.5 -l 8 -gates {icut} -columns {vss vby} -place left
+strip::add vby_sink -w 0.5 -l 16 -gates {icut} -columns {vss vby} -place left
 
 # Place the X clamp with MXK2, and the MXK1 diodes
 strip::add xclamp -w 1 -l 1 \
@@ -55,20 +56,20 @@ strip::group pfet vdd
 
 # Place the Icut source cascodes, and the sources with MPD in the middle
 strip::add source_cascodes -w 2 -l 1 \
-    -gates {vcp | vcp | vcp | vcp | vcp} \
-    -columns {sxa x soa iout pc pa sba vcn y sya}
+    -gates {vcp | vcp vcp | vcp vcp | vcp} \
+    -columns {sxa x soa iout soa pa pc pa y sya}
 strip::add sources -w 2 -l 4 \
-    -gates {pc pc | pc pc | pc} \
-    -columns {sxa vdd soa pa vdd sba vdd sya} \
+    -gates {pc pc | pc pc | pc pc} \
+    -columns {sxa vdd soa pa vdd pa soa vdd sya} \
     -place left
 
 # Place the load cascodes, the loads and copies mirrored about the centre, and MYK2
 strip::add load_cascodes -w 8 -l 1 \
-    -gates {vcp | vcp | vcp | vcp} \
-    -columns {ca x la d1 d2 lb y cb}
+    -gates {vcpt | vcpt vcpt | vcpt vcpt | vcpt} \
+    -columns {ca x la d1 la lb d2 lb y cb}
 strip::add loads -w 4 -l 2 \
-    -gates {d1 d1 | d2 d2} \
-    -columns {ca vdd la lb vdd cb} \
+    -gates {d1 d1 d1 | d2 d2 d2} \
+    -columns {vdd la vdd ca cb vdd lb vdd} \
     -place left
 strip::add yclamp_bias -w 2 -l 1 \
     -gates {vby vby vby vby vby vby vby vby} \
@@ -77,8 +78,8 @@ strip::add yclamp_bias -w 2 -l 1 \
 
 # Place the Y clamp, MYD beside MYO with their cascodes, and the MYK1 diodes
 strip::add yclamp -w 2 -l 1 -gates {vby} -columns {y vss_clamp}
-strip::add ymirror_cascodes -w 4 -l 1 -gates {vcp | vcp} -columns {yb iout y ya} -place left
-strip::add ymirror -w 2 -l 2 -gates {y y} -columns {yb vdd ya} -place left
+strip::add ymirror_cascodes -w 4 -l 1 -gates {vcpt vcpt | vcpt} -columns {yb iout yb y ya} -place left
+strip::add ymirror -w 2 -l 2 -gates {y y y} -columns {ya vdd yb vdd} -place left
 strip::add yclamp_diodes -w 4 -l 2 \
     -gates {yr yr yr yr yr yr yr yr} \
     -columns {vdd yr vdd yr vdd yr vdd yr vdd} \
@@ -86,6 +87,9 @@ strip::add yclamp_diodes -w 4 -l 2 \
 
 # Place the replica source
 strip::add replica -w 0.5 -l 16 -gates {pc} -columns {vdd sra}
+
+# Place the tail replica diode and its copy into the vcn diode
+strip::add tail_replica_diode -w 0.5 -l 6 -gates {vcpt vcpt} -columns {vcn vdd vcpt}
 
 # Place the vcp diode and the replica cascode
 strip::add vcp_diode -w 1 -l 6 -gates {vcp} -columns {vdd vcp}

@@ -56,7 +56,6 @@ N 1260 -550 1260 -530 {}
 N 1540 -550 1540 -530 {}
 N 1820 -550 1820 -530 {}
 N 2100 -550 2100 -530 {}
-N 2380 -550 2380 -530 {}
 N 2660 -550 2660 -530 {}
 N 2940 -670 2940 -650 {}
 N 1260 -330 1260 -350 {}
@@ -141,7 +140,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 -700 0 0 {name=M3A
 W=4
 L=2
 nf=1
-mult=1
+mult=2
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
@@ -149,7 +148,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 -580 0 0 {name=M3AC
 W=8
 L=1
 nf=1
-mult=1
+mult=2
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
@@ -157,7 +156,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -700 0 0 {name=M3B
 W=4
 L=2
 nf=1
-mult=1
+mult=2
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
@@ -165,7 +164,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -580 0 0 {name=M3BC
 W=8
 L=1
 nf=1
-mult=1
+mult=2
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
@@ -205,25 +204,25 @@ C {lab_pin.sym} 20 -760 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -700 0 0 {name=l2 lab=d1}
 C {lab_pin.sym} 20 -700 0 1 {name=l3 lab=vdd}
 C {lab_wire.sym} 20 -640 0 1 {name=l4 lab=ca}
-C {lab_pin.sym} -20 -580 0 0 {name=l5 lab=vcp}
+C {lab_pin.sym} -20 -580 0 0 {name=l5 lab=vcpt}
 C {lab_pin.sym} 20 -580 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 20 -530 0 1 {name=l7 lab=x}
 C {lab_pin.sym} 260 -700 0 0 {name=l8 lab=d1}
 C {lab_pin.sym} 300 -700 0 1 {name=l9 lab=vdd}
 C {lab_wire.sym} 300 -640 0 1 {name=l10 lab=la}
-C {lab_pin.sym} 260 -580 0 0 {name=l11 lab=vcp}
+C {lab_pin.sym} 260 -580 0 0 {name=l11 lab=vcpt}
 C {lab_pin.sym} 300 -580 0 1 {name=l12 lab=vdd}
 C {lab_wire.sym} 300 -440 0 1 {name=l13 lab=d1}
 C {lab_pin.sym} 540 -700 0 0 {name=l14 lab=d2}
 C {lab_pin.sym} 580 -700 0 1 {name=l15 lab=vdd}
 C {lab_wire.sym} 580 -640 0 1 {name=l16 lab=lb}
-C {lab_pin.sym} 540 -580 0 0 {name=l17 lab=vcp}
+C {lab_pin.sym} 540 -580 0 0 {name=l17 lab=vcpt}
 C {lab_pin.sym} 580 -580 0 1 {name=l18 lab=vdd}
 C {lab_wire.sym} 580 -440 0 1 {name=l19 lab=d2}
 C {lab_pin.sym} 820 -700 0 0 {name=l20 lab=d2}
 C {lab_pin.sym} 860 -700 0 1 {name=l21 lab=vdd}
 C {lab_wire.sym} 860 -640 0 1 {name=l22 lab=cb}
-C {lab_pin.sym} 820 -580 0 0 {name=l23 lab=vcp}
+C {lab_pin.sym} 820 -580 0 0 {name=l23 lab=vcpt}
 C {lab_pin.sym} 860 -580 0 1 {name=l24 lab=vdd}
 C {lab_pin.sym} 860 -530 0 1 {name=l25 lab=y}
 C {lab_pin.sym} 260 -300 0 0 {name=l26 lab=vinp}
@@ -235,7 +234,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -700 0 0 {name=MPD
 W=2
 L=4
 nf=1
-mult=1
+mult=2
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
@@ -243,7 +242,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -580 0 0 {name=MPDC
 W=2
 L=1
 nf=1
-mult=1
+mult=2
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
@@ -283,7 +282,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 -700 0 0 {name=MSO
 W=2
 L=4
 nf=1
-mult=1
+mult=2
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
@@ -291,21 +290,13 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 -580 0 0 {name=MSOC
 W=2
 L=1
 nf=1
-mult=1
+mult=2
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2360 -700 0 0 {name=MSB
-W=2
-L=4
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2360 -580 0 0 {name=MSBC
-W=2
-L=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2360 -700 0 0 {name=MPV
+W=0.5
+L=6
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -361,15 +352,15 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 -300 0 0 {name=MNR
 W=0.5
-L=8
+L=16
 nf=1
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2360 -300 0 0 {name=MBN
-W=1
-L=6
+W=0.5
+L=8
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -400,12 +391,9 @@ C {lab_wire.sym} 2100 -640 0 1 {name=l52 lab=soa}
 C {lab_pin.sym} 2060 -580 0 0 {name=l53 lab=vcp}
 C {lab_pin.sym} 2100 -580 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 2100 -530 0 1 {name=l55 lab=iout}
-C {lab_pin.sym} 2340 -700 0 0 {name=l56 lab=pc}
+C {lab_pin.sym} 2340 -700 0 0 {name=l56 lab=vcpt}
 C {lab_pin.sym} 2380 -700 0 1 {name=l57 lab=vdd}
-C {lab_wire.sym} 2380 -640 0 1 {name=l58 lab=sba}
-C {lab_pin.sym} 2340 -580 0 0 {name=l59 lab=vcp}
-C {lab_pin.sym} 2380 -580 0 1 {name=l60 lab=vdd}
-C {lab_pin.sym} 2380 -530 0 1 {name=l61 lab=vcn}
+C {lab_pin.sym} 2380 -610 0 1 {name=l61 lab=vcn}
 C {lab_pin.sym} 2620 -700 0 0 {name=l62 lab=pc}
 C {lab_pin.sym} 2660 -700 0 1 {name=l63 lab=vdd}
 C {lab_wire.sym} 2660 -640 0 1 {name=l64 lab=sra}
@@ -440,7 +428,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 420 0 0 {name=MTD
-W=2
+W=4
 L=4
 nf=1
 mult=1
@@ -456,7 +444,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 420 0 0 {name=MT
-W=2
+W=4
 L=4
 nf=1
 mult=4
@@ -467,15 +455,15 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 300 0 0 {name=MKXC
 W=4
 L=1
 nf=1
-mult=2
+mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 420 0 0 {name=MKX
-W=2
+W=4
 L=4
 nf=1
-mult=2
+mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
@@ -483,15 +471,15 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 300 0 0 {name=MKYC
 W=4
 L=1
 nf=1
-mult=2
+mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 420 0 0 {name=MKY
-W=2
+W=4
 L=4
 nf=1
-mult=2
+mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
@@ -540,7 +528,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1520 300 0 0 {name=MXOC
 W=4
 L=1
 nf=1
-mult=1
+mult=2
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
@@ -548,7 +536,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1520 420 0 0 {name=MXO
 W=1
 L=2
 nf=1
-mult=1
+mult=2
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
@@ -585,7 +573,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 300 0 0 {name=MYO
 W=2
 L=2
 nf=1
-mult=1
+mult=2
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
@@ -593,7 +581,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 420 0 0 {name=MYOC
 W=4
 L=1
 nf=1
-mult=1
+mult=2
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
@@ -601,13 +589,13 @@ C {lab_pin.sym} 1820 240 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 1780 300 0 0 {name=l126 lab=y}
 C {lab_pin.sym} 1820 300 0 1 {name=l127 lab=vdd}
 C {lab_wire.sym} 1820 360 0 1 {name=l128 lab=ya}
-C {lab_pin.sym} 1780 420 0 0 {name=l129 lab=vcp}
+C {lab_pin.sym} 1780 420 0 0 {name=l129 lab=vcpt}
 C {lab_pin.sym} 1820 420 0 1 {name=l130 lab=vdd}
 C {lab_pin.sym} 1820 470 0 1 {name=l131 lab=y}
 C {lab_pin.sym} 2060 300 0 0 {name=l132 lab=y}
 C {lab_pin.sym} 2100 300 0 1 {name=l133 lab=vdd}
 C {lab_wire.sym} 2100 360 0 1 {name=l134 lab=yb}
-C {lab_pin.sym} 2060 420 0 0 {name=l135 lab=vcp}
+C {lab_pin.sym} 2060 420 0 0 {name=l135 lab=vcpt}
 C {lab_pin.sym} 2100 420 0 1 {name=l136 lab=vdd}
 C {lab_pin.sym} 2100 470 0 1 {name=l137 lab=iout}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2360 300 0 0 {name=MXK2
@@ -680,3 +668,28 @@ C {lab_pin.sym} 3220 310 0 1 {name=l156 lab=y}
 C {lab_pin.sym} 3180 360 0 0 {name=l157 lab=vby}
 C {lab_pin.sym} 3220 360 0 1 {name=l158 lab=vdd}
 C {lab_pin.sym} 3220 410 0 1 {name=l159 lab=vss_clamp}
+T {Tail replica bias} 3440 -840 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3480 -700 0 0 {name=MBPT
+W=0.5
+L=6
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3500 -730 0 1 {name=l301 lab=vdd}
+C {lab_pin.sym} 3460 -700 0 0 {name=l302 lab=vcpt}
+C {lab_pin.sym} 3500 -700 0 1 {name=l303 lab=vdd}
+C {lab_pin.sym} 3500 -670 0 1 {name=l304 lab=vcpt}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3480 -560 0 0 {name=MNV
+W=1
+L=4
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3500 -590 0 1 {name=l305 lab=vcpt}
+C {lab_pin.sym} 3460 -560 0 0 {name=l306 lab=itail}
+C {lab_pin.sym} 3500 -560 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 3500 -530 0 1 {name=l308 lab=vss}

@@ -4,11 +4,11 @@ The segment module, cell `module`, is one clipped transconductor of the converte
 
 ## Circuit
 
-An nfet_g5v0d10v5 pair (M1 on `vinp`, M2 on `vrefp`, W/L 2.65/4 in two fingers each) carries the tail current Itail. Its loads are pfet diodes (M3A, M3B), so the pair drains d1 and d2 move only with the load Vsg. Copies of the two load currents (MC1, MC2) feed the clipping nodes x and y. Each clipping node also receives a pfet Icut source (MSX, MSY) and is drained by an nfet Itail/2 sink (MKX, MKY), so its surplus is e + Icut at x and Icut - e at y, with e = I1 - Itail/2.
+An nfet_g5v0d10v5 pair (M1 on `vinp`, M2 on `vrefp`, W/L 2.7/4 in two fingers each) carries the tail current Itail. Its loads are pfet diodes (M3A, M3B), each two units of W/L 4/2, so the pair drains d1 and d2 move only with the load Vsg. One unit of each load (MC1, MC2) copies half of the load current into the clipping nodes x and y. Each clipping node also receives a pfet source of Icut/2 (MSX, MSY) and is drained by an nfet sink of Itail/4 (MKX, MKY), so its surplus is (e + Icut)/2 at x and (Icut - e)/2 at y, with e = I1 - Itail/2.
 
-The node x has one nfet diode (MXD), which takes a surplus and is mirrored to `iout` as a sink (MXO). The node y has one pfet diode (MYD), which supplies a deficit and is mirrored to `iout` as a source (MYO). A further pfet source (MSO) adds Icut into `iout`. The current sunk from `iout` is then max(0, e + Icut) - max(0, e - Icut) - Icut, which is clamp(e, -Icut, +Icut).
+The node x has one nfet diode (MXD), which takes a surplus and is mirrored twice over to `iout` as a sink (MXO). The node y has one pfet diode (MYD), which supplies a deficit and is mirrored twice over to `iout` as a source (MYO). A further pfet source (MSO) adds Icut into `iout`. The current sunk from `iout` is then max(0, e + Icut) - max(0, e - Icut) - Icut, which is clamp(e, -Icut, +Icut). Because the copies carry half of the pair currents, the module draws about 2 * Itail + Icut in its saturated-high state, and the reference and bias branches add about 10 uA.
 
-Every mirror is a low-voltage cascode mirror. The nfet cascodes share the gate `vcn`, set by the diode MBN from a copy of Icut, and the pfet cascodes share `vcp`, set by MBP. The cascodes hold each mirror's input and output at the same drain voltage, because the saturated high level is a difference of paths that carry up to 7 uA and must match to a few tens of nA.
+Every mirror is a low-voltage cascode mirror, and every unit of a ratio is the same device, because the narrow and wide devices of the kit fall in different model bins. A copy of W/L 2/2 against a load of W/L 4/2 was 12% off its half. The cascode gate of each mirror follows the current that the mirror carries. The nfet cascodes of the tail, the sinks and the x mirror share `vcn`, and the pfet cascodes of the loads, the copies and the y mirror share `vcpt`. Both come from a quarter copy of the tail reference (MNV into the diode MBPT, and MPV from it into the diode MBN), so they rise with the trimmed tail over temperature and keep the tail mirror and the sinks saturated at ss and 125 C. The Icut sources keep their cascode gate `vcp`, set by MBP from a copy of Icut. The tail units are W/L 4/4, which lowers their saturation voltage at the trimmed tail of 125 C.
 
 When a clipping node's current runs the other way, the node is held by a clamp. The x clamp MXK is an nfet follower from `vdd_clamp`, and the y clamp MYK a pfet follower into `vss_clamp`. Each clamp gate comes from a replica stack of its node's diode and of the clamp itself (MXK1 and MXK2 fed by MSR, MYK1 and MYK2 fed by MNR). In weak inversion the diode and clamp currents have a constant product, so the replica ratio sets a crossover current of a few tens of nA. A smaller crossover current sharpens the clipping knee and cuts the clamp leak, and a larger one shortens the swing of x and y between states, which sets the transition delay.
 
@@ -23,7 +23,7 @@ When a clipping node's current runs the other way, the node is held by a clamp. 
 | vss_clamp | supply | drain of the y clamp, tied to vss in the converter |
 | vdd, vss | supply | 3.3 V and ground |
 
-The tail is four units of the tail reference device and each sink two, so Itail is four times the `itail` current. The benches read the clamp currents at `vdd_clamp` and `vss_clamp`, because the devices are renumbered in the extracted netlist.
+The tail is four units of the tail reference device and each sink one, so Itail is four times the `itail` current. The benches read the clamp currents at `vdd_clamp` and `vss_clamp`, because the devices are renumbered in the extracted netlist.
 
 ## Benches
 
@@ -87,33 +87,54 @@ The table below compares every module figure of `signoff run signoff/module.toml
 
 ## Measured figures
 
-The table below was made by `signoff run signoff/module.toml` on commit d823e44, on the netlist that Magic extracted from the layout with wiring capacitance and no wiring resistance. DRC, LVS and PEX passed, both faults were caught, and the run ended in SIGNOFF OPEN. The cell measures 3,401 um2, with 657 fF of wiring. module_current is read at the trimmed tail from that commit on, so its figures are new. The figures of the other rows are those of the table in Simulation speed.
+The table below was made by `signoff run signoff/module.toml` on the commit that brought in the redrawn module (the one after c2fee7a), on the netlist that Magic extracted from the layout with wiring capacitance and no wiring resistance. DRC, LVS and PEX passed, both faults were caught (mirror_doubled by level_spread, at 160% to 278%), and the run ended in SIGNOFF OPEN. The cell measures 5,019 um2, with 736 fF of wiring, of which 34 fF is on x and 37 fF on y.
 
 | row | unit | limit | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C | ff -40 C | ff 27 C | ff 125 C |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| level_spread | % | <= 2 | 0.3792 | 0.3935 | 0.4294 | 0.3086 | 0.1988 | 1.393 | 0.4386 | 0.5543 | 0.3363 |
-| gm_range_low | uA/V | <= 10.77 | 9.437 | 9.753 | 9.762 | 9.225 | 9.525 | 9.527 | 9.646 | 9.978 | 9.994 |
-| gm_range_high | uA/V | >= 13.04 | 13.87 | 13.91 | 13.53 | 13.54 | 13.56 | 13.18 | 14.2 | 14.25 | 13.88 |
-| curvature | % | <= 0.10 | 0.1418 | 0.07767 | 0.125 | 0.1204 | 0.05926 | 0.0951 | 0.1618 | 0.08931 | 0.1307 |
-| clamp_leak | nA | <= 20 | 0.01333 | 0.01393 | 0.04204 | 0.01258 | 0.01307 | 0.04114 | 0.01478 | 0.0149 | 0.04308 |
-| window | mV | >= 50 | 430.5 | 364.5 | 244.5 | 440.7 | 319.8 | 182.7 | 423.9 | 409.9 | 282.4 |
-| delay | ns | <= 8 | 12.83 | 12.68 | 15.95 | 13.12 | 13.01 | 16.44 | 12.55 | 12.38 | 15.47 |
-| glitch (stretch) | fC | <= 3 | 69.89 | 71.53 | 100 | 71.5 | 72.64 | 100.6 | 68.18 | 70.53 | 99.35 |
-| module_current | uA | <= 50 | 31.05 | 40.96 | 57.04 | 31.98 | 42.24 | 59.05 | 30.22 | 39.76 | 55.18 |
+| level_spread | % | <= 2 | 1.749 | 1.11 | 0.3535 | 1.742 | 0.9841 | 0.1768 | 1.689 | 1.194 | 0.5224 |
+| gm_range_low | uA/V | <= 10.77 | 9.526 | 9.803 | 9.817 | 9.324 | 9.579 | 9.585 | 9.725 | 10.02 | 10.05 |
+| gm_range_high | uA/V | >= 13.04 | 13.94 | 14 | 13.77 | 13.61 | 13.66 | 13.45 | 14.26 | 14.33 | 14.09 |
+| curvature | % | <= 0.10 | 0.1522 | 0.08181 | 0.08763 | 0.1293 | 0.08115 | 0.0859 | 0.1699 | 0.09103 | 0.09979 |
+| clamp_leak | nA | <= 20 | 0.01822 | 0.01918 | 0.04692 | 0.01699 | 0.01784 | 0.04554 | 0.0195 | 0.02055 | 0.04833 |
+| window | mV | >= 50 | 402.3 | 489.1 | 364.2 | 401.3 | 484.8 | 278.4 | 405.1 | 492.8 | 444.6 |
+| delay | ns | <= 8 | 16.27 | 15.5 | 20.94 | 16.64 | 15.81 | 21.38 | 15.96 | 15.23 | 20.48 |
+| glitch (stretch) | fC | <= 3 | 98.25 | 110.5 | 174.9 | 99.95 | 112.3 | 173.3 | 96.38 | 109.1 | 176.6 |
+| module_current | uA | <= 50 | 23.64 | 31.62 | 44.52 | 24.3 | 32.57 | 46 | 23.05 | 30.74 | 43.17 |
 
-Three rows are missed, and all three stand in signoff/pending. The glitch row is a stretch row, so it gates nothing, and it is missed at every condition.
+Two rows are missed, curvature and delay, and both stand in signoff/pending. The glitch row is a stretch row, so it gates nothing, and it is missed at every condition.
 
-The module draws most at 125 C, where the trimmed tail is about 1.7 times its 27 C value, because the copies into the clipping nodes run at the full pair currents. The glitch is the overshoot of the sink side as the segment enters a saturated state, which recovers over tens of ns.
+Against the first module (the table of Simulation speed), the redraw brings the supply at the trimmed tail of ss and 125 C from 59.1 to 46.0 uA and the window there from 183 to 278 mV, and meets the 125 C curvature. It costs delay and glitch, because x and y are now charged with half of the pair currents, and 1,600 um2 of area for the two-unit loads and the wider tail.
 
-The curvature is worst at -40 C, where the trimmed tail gives r near 3 and the pair's own compression is close to the row, and next at 125 C, where the knees between each clipping diode and its clamp are softest. At 27 C every corner is inside the row.
+The curvature misses only at -40 C, where the trimmed tail gives r near 3 and the pair's own compression is close to the row. The delay is set by the rising edge. In the saturated-low state the x clamp holds x well below the MXD level, and x must rise on the copy current before MXO carries current. The glitch is the overshoot of the sink side as the segment enters the saturated-high state, while y moves from its clamp level to the MYD level.
 
-The delay is about twice the row at every condition, and the rising edge sets it. On the schematic, which carries neither junction nor wiring capacitance, it was 5 to 7 ns. After extraction x carries about 60 to 70 fF, 32 fF of it wiring. In the saturated-low state the x clamp holds x at about 0.5 V (0.33 V at ss and 125 C), and x must rise to the MXD level near 1.1 to 1.36 V before the output crosses. The pair drain d1 must fall about 0.5 V at the same time, and the source of the MXO cascode floats up while MXO carries no current and must be pulled down before output current flows.
+### Pair width
 
-Probes on edited copies of the extracted netlist show where the time goes. Without any wiring capacitance the delay is 7.0 ns at tt and 27 C. Smaller x devices, a small keeper on the cascode sources and narrower x cascodes together bring ss and 125 C to 10.5 ns, and to 6.5 ns only with the wiring also removed. Narrower x-side cascodes break level_spread at ff and 125 C. A clamp that holds x closer softens the knee and raises curvature. An active x clamp was also tried, with an nfet sense device on x driving the clamp gate and matched floor sources to keep the low level. After extraction it gave 8.4 to 10.7 ns on the first rising edge, every mod_dc row other than curvature still met, but 10.8 to 20.3 ns on a second rising edge after 20 to 40 ns low, because the sense stage runs on 250 nA and its gate node recovers slowly. It was not kept, and mod_tran now times a second rising edge for that reason. The present design gives 10.3 to 15.3 ns on that edge. The clipping node therefore needs a change of topology, not only sizing, and the delay row stays open.
+The pair width was swept on the extracted module at every condition, with the tail reference scaled as 1/W so that the target gm sits near the middle tail code. The table gives the worst figure over the nine conditions, from `signoff sim` of mod_level, mod_dc and mod_tran on copies of the project with the finger width of the pair changed in the layout generator and the schematic.
+
+| pair W/L (two fingers) | curvature % | window mV | delay ns | glitch fC | module_current uA | level_spread % | clamp_leak nA |
+|---|---|---|---|---|---|---|---|
+| 2.0/4 | 0.42 | 23 | 20.6 | 194 | 58.5 | 1.40 | 0.05 |
+| 2.7/4 (chosen) | 0.17 | 278 | 21.4 | 177 | 46.0 | 1.75 | 0.05 |
+| 4.0/4 | 0.46 | 442 | 21.9 | 164 | 33.3 | 2.24 | 3.8 |
+| 5.4/4 | 0.48 | 463 | 23.2 | 160 | 26.8 | 2.13 | 174 |
+
+A narrower pair runs a larger tail for the same gm, so r rises. Its curvature at -40 C improves, but the overdrive at 125 C closes the window, and the supply passes the 50 uA row that the specification's 600 uA supply row sets. A wider pair runs a smaller tail, so r falls below 3 at -40 C and the curvature and the levels suffer. 2.7/4 is the only width here that meets the supply and the window, and it has the least curvature.
+
+### Clipping node
+
+The x and y nodes swing between the clamp level and the diode level at every transition. In weak inversion the clamp and diode currents have a constant product Ix^2, set by the replica, so the swing from a saturated state to the knee is about n * kT/q * ln(Smax / Ix), where Smax is the largest surplus, and the knee is about Ix wide. Raising Ix shortens the swing but widens the knee, as the probes below show. They were run on edited copies of the extracted netlist at tt 27 C, ss 125 C and ff -40 C.
+
+| replica currents | delay ns | glitch fC | curvature % | level_spread % |
+|---|---|---|---|---|
+| as drawn | 15.5 to 21.4 | 96 to 177 | 0.08 to 0.17 | 1.7 |
+| 4 times | 12.4 to 15.3 | 71 to 113 | 0.22 to 0.30 | 2.6 |
+| 16 times | 9.0 to 10.4 | 38 to 46 | 0.65 to 0.69 | 6.8 |
+
+A standing current in both clipping diodes, taken out at `iout` by a matched copy, shifts the knee by the standing current but leaves the same product law in the saturated state, so on its own it trades the same way. The delay row therefore needs a clipping node whose swing does not follow the crossover current, and local wiring of x and y, and it stays open.
 
 ## Crossings
 
-The shortest bench, mod_tran, was run once outside CI on the extracted netlist at the crossings of the specification's ranges: `signoff sim signoff/module.toml mod_tran --corner ff --at vdd=3.135` and `signoff sim signoff/module.toml mod_tran --corner ss --at temp=-40`. The module has no resistors or capacitors of the kit, so the passive crossings do not apply to it. The cell works at both crossings, and the delay misses its row there as it does at 3.3 V (16.0 ns at ff, 125 C and 3.135 V).
+The bench suite was run once outside CI on the extracted redrawn module at the crossings of the specification's ranges: `signoff sim signoff/module.toml BENCH --corner ff --at vdd=3.135` for mod_level, mod_dc and mod_tran, and mod_level and mod_tran at ss and -40 C, which is also one of the nine sign-off conditions. The module has no resistors or capacitors of the kit, so the passive crossings do not apply to it. The cell works at both crossings. Every row that it meets at 3.3 V is met there (at ff, 125 C and 3.135 V the supply is 43.4 uA and the window 284 mV), and curvature, delay and glitch miss there as they do at 3.3 V (0.162% at ff, -40 C and 3.135 V, 20.7 ns and 175 fC at ff, 125 C and 3.135 V).
 
 ## Mismatch
 
