@@ -65,6 +65,6 @@ The CACE datasheet is not built. It will be written by `kenseg size`, and CACE w
 
 The pfet-input variant module_p, the plan's fallback for the low segments, is neither drawn nor modelled.
 
-The segment module misses three of its own rows after extraction (curvature, delay and the supply at the trimmed tail) and its glitch stretch row, and doc/module.md gives its figures.
+The segment module misses two of its own rows after extraction (curvature at -40 C and delay) and its glitch stretch row, and doc/module.md gives its figures.
 
 The faults for a shorted ladder tap and an opened tail DAC leg come with the parts that they test, and stand in signoff/pending until then.

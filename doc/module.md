@@ -87,7 +87,7 @@ The table below compares every module figure of `signoff run signoff/module.toml
 
 ## Measured figures
 
-The table below was made by `signoff run signoff/module.toml` on the commit that brought in the redrawn module (the one after c2fee7a), on the netlist that Magic extracted from the layout with wiring capacitance and no wiring resistance. DRC, LVS and PEX passed, both faults were caught (mirror_doubled by level_spread, at 160% to 278%), and the run ended in SIGNOFF OPEN. The cell measures 5,019 um2, with 736 fF of wiring, of which 34 fF is on x and 37 fF on y.
+The table below was made by `signoff run signoff/module.toml` on commit 34999d7, on the netlist that Magic extracted from the layout with wiring capacitance and no wiring resistance. DRC, LVS and PEX passed, both faults were caught (mirror_doubled by level_spread, at 160% to 278%), and the run ended in SIGNOFF OPEN. The cell measures 5,019 um2, with 736 fF of wiring, of which 34 fF is on x and 37 fF on y.
 
 | row | unit | limit | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C | ff -40 C | ff 27 C | ff 125 C |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Segment placement
 
-Every segment of pwl8 uses the nfet-input module, and its follower chain is chosen from ngspice sweeps of the drawn module and of the followers at tt, ss and ff and -40, 27 and 125 C. Segments 4, 7, 8 are placed with at least 50 mV of window margin at every condition. Segments 1, 2, 3, 5, 6 are pending, because no chain of the study places them.
+Every segment of pwl8 uses the nfet-input module, and its follower chain is chosen from ngspice sweeps of the drawn module and of the followers at tt, ss and ff and -40, 27 and 125 C. Segments 1, 3, 4, 6, 7, 8 are placed with at least 50 mV of window margin at every condition. Segments 2, 5 are pending, because no chain of the study places them.
 
 The tables were made by this run. The first command writes designs/pwl8/pwl8.params, whose trimmed tail codes set the tail current of each sweep, and the second runs the sweeps (one ngspice process per corner) and writes this file.
 
@@ -13,9 +13,9 @@ The window is the range of vrefp over which the module output at vinp - vrefp of
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 1.89 to 2.94 V | 1.86 to 2.85 V | 2.20 to 2.71 V |
-| ss | 1.88 to 2.90 V | 1.90 to 2.81 V | 2.26 to 2.66 V |
-| ff | 1.93 to 2.99 V | 1.82 to 2.90 V | 2.14 to 2.76 V |
+| tt | 1.96 to 3.08 V | 1.86 to 3.04 V | 2.10 to 2.91 V |
+| ss | 1.95 to 3.05 V | 1.88 to 3.00 V | 2.17 to 2.86 V |
+| ff | 1.98 to 3.12 V | 1.82 to 3.09 V | 2.03 to 2.95 V |
 
 ## Placement
 
@@ -23,27 +23,27 @@ Each segment centre is shifted by its chain and compared with the window at ever
 
 | segment | centre | pair | followers per path | follower W/L | worst margin | worst at | state |
 |---|---|---|---|---|---|---|---|
-| 1 | 0.469 V | nfet | psf then psf | 16/1, 8/1 | -21 mV | ss -40 C, upper end | pending |
-| 2 | 0.806 V | nfet | psf | 1/1 | -316 mV | ss 125 C, lower end | pending |
-| 3 | 1.144 V | nfet | psf | 1/1 | 19 mV | ss 125 C, lower end | pending |
-| 4 | 1.481 V | nfet | psf | 8/1 | 178 mV | ss 125 C, lower end | placed |
-| 5 | 1.819 V | nfet | psf | 16/1 | -130 mV | ss -40 C, upper end | pending |
-| 6 | 2.156 V | nfet | nsf then psf | 16/1, 1/1 | -8 mV | ss 125 C, lower end | pending |
-| 7 | 2.494 V | nfet | nsf then psf | 4/1, 1/1 | 190 mV | ss 125 C, lower end | placed |
-| 8 | 2.831 V | nfet | nsf then psf | 1/1, 4/1 | 188 mV | ss 125 C, upper end | placed |
+| 1 | 0.469 V | nfet | psf then psf | 16/1, 8/1 | 129 mV | ff 125 C, lower end | placed |
+| 2 | 0.806 V | nfet | psf then psf | 16/1, 16/1 | -180 mV | ss -40 C, upper end | pending |
+| 3 | 1.144 V | nfet | psf | 1/1 | 109 mV | ss 125 C, lower end | placed |
+| 4 | 1.481 V | nfet | psf | 4/1 | 304 mV | ss -40 C, upper end | placed |
+| 5 | 1.819 V | nfet | psf | 16/1 | 20 mV | ss -40 C, upper end | pending |
+| 6 | 2.156 V | nfet | nsf then psf | 16/1, 1/1 | 82 mV | ss 125 C, lower end | placed |
+| 7 | 2.494 V | nfet | nsf then psf | 16/1, 1/1 | 341 mV | ss 125 C, upper end | placed |
+| 8 | 2.831 V | nfet | nsf then psf | 1/1, 2/1 | 332 mV | ss 125 C, upper end | placed |
 
 ## Margins in mV
 
 | segment | tt -40 | tt 27 | tt 125 | ss -40 | ss 27 | ss 125 | ff -40 | ff 27 | ff 125 |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 110 | 255 | 51 | -21 | 125 | 83 | 250 | 396 | 19 |
-| 2 | 214 | 157 | -311 | 277 | 172 | -316 | 122 | 144 | -306 |
-| 3 | 500 | 492 | 23 | 407 | 404 | 19 | 457 | 478 | 28 |
-| 4 | 267 | 291 | 192 | 182 | 205 | 178 | 363 | 387 | 205 |
-| 5 | -45 | -12 | 27 | -130 | -97 | -69 | 50 | 83 | 123 |
-| 6 | 386 | 395 | 24 | 422 | 382 | -8 | 320 | 409 | 56 |
-| 7 | 436 | 377 | 225 | 373 | 313 | 190 | 508 | 451 | 260 |
-| 8 | 316 | 291 | 245 | 267 | 243 | 188 | 374 | 349 | 303 |
+| 1 | 250 | 445 | 151 | 129 | 315 | 173 | 360 | 586 | 129 |
+| 2 | -61 | 143 | 370 | -180 | 13 | 229 | 49 | 284 | 419 |
+| 3 | 480 | 492 | 123 | 543 | 526 | 109 | 407 | 478 | 138 |
+| 4 | 381 | 447 | 339 | 304 | 360 | 316 | 447 | 544 | 361 |
+| 5 | 95 | 178 | 227 | 20 | 93 | 131 | 160 | 273 | 313 |
+| 6 | 316 | 395 | 124 | 352 | 402 | 82 | 270 | 409 | 166 |
+| 7 | 535 | 516 | 392 | 480 | 450 | 341 | 540 | 592 | 435 |
+| 8 | 422 | 439 | 392 | 381 | 389 | 332 | 453 | 499 | 442 |
 
 ## Pending segments
 
