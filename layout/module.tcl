@@ -8,7 +8,7 @@ strip::cell module
 strip::group nfet vss
 
 # Place the tail and the Itail/4 sinks, the tail fingers about MTD
-strip::add sinks -w 4 -l 4 \
+strip::add sinks -w 6 -l 6 \
     -gates {itail itail itail itail | itail itail itail} \
     -columns {ky vss tb vss ta kx vss tb vss}
 
@@ -17,7 +17,7 @@ strip::add tail_cascodes -w 4 -l 1 \
     -gates {vcn | vcn | vcn vcn | vcn | vcn vcn | vcn | vcn vcn} \
     -columns {xa x ky y tb cs tb itail ta tb cs tb x kx iout xb iout}
 strip::add vcn_diode -w 0.5 -l 8 -gates {vcn} -columns {vss vcn} -place left
-strip::add tail_replica -w 1 -l 4 -gates {itail} -columns {vss vcpt} -place left
+strip::add tail_replica -w 1.5 -l 6 -gates {itail} -columns {vss vcpt} -place left
 
 # Place MXD beside MXO
 # A fault patch doubles MXO by setting this to 4, so keep it on a line of its own.
@@ -26,7 +26,7 @@ set columns {xa vss}
 for {set finger 1} {$finger <= $mxo_fingers} {incr finger} {
     lappend columns [lindex {vss xb} [expr {$finger % 2}]]
 }
-strip::add xmirror -w 1 -l 2 -gates [lrepeat [expr {$mxo_fingers + 1}] x] -columns $columns
+strip::add xmirror -w 1 -l 4 -gates [lrepeat [expr {$mxo_fingers + 1}] x] -columns $columns
 
 # Place the input pair ABBA, sources on the outer columns
 # Each finger is half of the W that M1 and M2 have in the schematic.
@@ -58,7 +58,7 @@ strip::group pfet vdd
 strip::add source_cascodes -w 2 -l 1 \
     -gates {vcp | vcp vcp | vcp vcp | vcp} \
     -columns {sxa x soa iout soa pa pc pa y sya}
-strip::add sources -w 2 -l 4 \
+strip::add sources -w 4 -l 8 \
     -gates {pc pc | pc pc | pc pc} \
     -columns {sxa vdd soa pa vdd pa soa vdd sya} \
     -place left
@@ -67,7 +67,7 @@ strip::add sources -w 2 -l 4 \
 strip::add load_cascodes -w 8 -l 1 \
     -gates {vcpt | vcpt vcpt | vcpt vcpt | vcpt} \
     -columns {ca x la d1 la lb d2 lb y cb}
-strip::add loads -w 4 -l 2 \
+strip::add loads -w 4 -l 4 \
     -gates {d1 d1 d1 | d2 d2 d2} \
     -columns {vdd la vdd ca cb vdd lb vdd} \
     -place left
@@ -76,10 +76,13 @@ strip::add yclamp_bias -w 2 -l 1 \
     -columns {yr vby yr vby yr vby yr vby yr} \
     -place left
 
+# Open a second pfet group, so that no diffusion lies far from an n-tap
+strip::group pfet vdd
+
 # Place the Y clamp, MYD beside MYO with their cascodes, and the MYK1 diodes
 strip::add yclamp -w 2 -l 1 -gates {vby} -columns {y vss_clamp}
 strip::add ymirror_cascodes -w 4 -l 1 -gates {vcpt vcpt | vcpt} -columns {yb iout yb y ya} -place left
-strip::add ymirror -w 2 -l 2 -gates {y y y} -columns {ya vdd yb vdd} -place left
+strip::add ymirror -w 2 -l 4 -gates {y y y} -columns {ya vdd yb vdd} -place left
 strip::add yclamp_diodes -w 4 -l 2 \
     -gates {yr yr yr yr yr yr yr yr} \
     -columns {vdd yr vdd yr vdd yr vdd yr vdd} \

@@ -90,6 +90,16 @@ test mod_dc-gm-low {low gm asks for more tail current} -body {
 test mod_dc-gm-reach-high {a target past the top code stops at 1.35} -body {
     near [dict get [dc {fx_gm 10u}] tail_scale] 1.35 1e-6
 } -result 1
+# offset and step, both signs and just past the rows
+test mod_level-offset-past {an offset just past 13 mV reads as itself} -body {
+    near [dict get [level {fx_offset 13.5m}] offset_mv] 13.5 0.05
+} -result 1
+test mod_level-offset-negative {a negative offset keeps its sign} -body {
+    near [dict get [level {fx_offset -7m}] offset_mv] -7.0 0.05
+} -result 1
+test mod_level-step {the step is the high level less the low level} -body {
+    list [near [dict get [level {fx_hi 2.1u}] step_ua] 4.1 0.001] [near [dict get [level {fx_lo -2.2u}] step_ua] 4.2 0.001]
+} -result {1 1}
 test mod_level-gm-low {the level bench finds the same tail setting} -body {
     set figures [level {fx_gm 11u}]
     list [near [dict get $figures gm_uav] 11.0 0.05] [near [dict get $figures tail_scale] [expr {(11.85 / 11.0) ** 2}] 0.01]

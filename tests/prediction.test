@@ -1,7 +1,7 @@
 # Size predictions against module sweeps
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {devices equations targets params size} {
+foreach part {devices equations targets params refdac size} {
     source [file join $root lib kenseg $part.tcl]
 }
 

@@ -1,7 +1,7 @@
 # Size refusals and bad input
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {devices equations targets params size} {
+foreach part {devices equations targets params refdac size} {
     source [file join $root lib kenseg $part.tcl]
 }
 
@@ -85,3 +85,24 @@ test size-help {help lists every command} -body {
         expr {[string match "*kenseg $command*" $output] ? 1 : [continue]}
     }]]
 } -result {0 5}
+
+# reference DAC samples
+test size-samples-missing {a missing sample file stops size with its name} -body {
+    kenseg_run size -fn linear -draft -out build/size_dev/tests -samples build/size_dev/no-such.samples
+} -match glob -result {1 {*missing sample file*no-such.samples*}}
+test size-samples-garbled {a garbled sample file stops size} -body {
+    file mkdir [file join $root build size_dev]
+    set path [file join $root build size_dev garbled.samples]
+    set handle [open $path w]
+    puts $handle "seed step_ua offset_mv\n1 4.0 1.0\n2 4.1 nan\n"
+    close $handle
+    kenseg_run size -fn linear -draft -out build/size_dev/tests -samples $path
+} -match glob -result {1 {*holds 'nan'*}}
+test size-level-sigma-row {the module level_sigma row holds the sigma that pwl8 sized its reference DAC for} -body {
+    set sizing [kenseg::params::read [file join $root designs pwl8 pwl8.params] {refdac}]
+    set handle [open [file join $root signoff module.toml]]
+    set text [read $handle]
+    close $handle
+    regexp {name = "level_sigma"\s*\nfigure = "[^"]*"\s*\nmax = (\S+)} $text -> limit
+    expr {$limit == [dict get $sizing refdac level_sigma_ua]}
+} -result 1

@@ -2,7 +2,7 @@
 # Segment placement study
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {devices equations targets params size ngspice} {
+foreach part {devices equations targets params refdac size ngspice} {
     source [file join $root lib kenseg $part.tcl]
 }
 set folder [file join $root build size_dev placement]

@@ -122,7 +122,7 @@ C {iopin.sym} -420 -480 0 0 {name=p8 lab=vdd sim_pinnumber=8}
 C {iopin.sym} -420 -440 0 0 {name=p9 lab=vss sim_pinnumber=9}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -700 0 0 {name=MC1
 W=4
-L=2
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -138,7 +138,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 -700 0 0 {name=M3A
 W=4
-L=2
+L=4
 nf=1
 mult=2
 model=pfet_g5v0d10v5
@@ -154,7 +154,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -700 0 0 {name=M3B
 W=4
-L=2
+L=4
 nf=1
 mult=2
 model=pfet_g5v0d10v5
@@ -170,7 +170,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 -700 0 0 {name=MC2
 W=4
-L=2
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -231,8 +231,8 @@ C {lab_pin.sym} 540 -300 0 0 {name=l28 lab=vrefp}
 C {lab_pin.sym} 580 -300 0 1 {name=l29 lab=vss}
 C {lab_wire.sym} 440 -240 0 0 {name=l30 lab=cs}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -700 0 0 {name=MPD
-W=2
-L=4
+W=4
+L=8
 nf=1
 mult=2
 model=pfet_g5v0d10v5
@@ -247,8 +247,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1520 -700 0 0 {name=MSX
-W=2
-L=4
+W=4
+L=8
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -263,8 +263,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -700 0 0 {name=MSY
-W=2
-L=4
+W=4
+L=8
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -279,8 +279,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 -700 0 0 {name=MSO
-W=2
-L=4
+W=4
+L=8
 nf=1
 mult=2
 model=pfet_g5v0d10v5
@@ -428,8 +428,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 420 0 0 {name=MTD
-W=4
-L=4
+W=6
+L=6
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -444,8 +444,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 420 0 0 {name=MT
-W=4
-L=4
+W=6
+L=6
 nf=1
 mult=4
 model=nfet_g5v0d10v5
@@ -460,8 +460,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 420 0 0 {name=MKX
-W=4
-L=4
+W=6
+L=6
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -476,8 +476,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 420 0 0 {name=MKY
-W=4
-L=4
+W=6
+L=6
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -518,7 +518,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 420 0 0 {name=MXD
 W=1
-L=2
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -534,7 +534,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1520 420 0 0 {name=MXO
 W=1
-L=2
+L=4
 nf=1
 mult=2
 model=nfet_g5v0d10v5
@@ -555,7 +555,7 @@ C {lab_pin.sym} 1540 420 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 1260 480 0 0 {name=l124 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 300 0 0 {name=MYD
 W=2
-L=2
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -571,7 +571,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 300 0 0 {name=MYO
 W=2
-L=2
+L=4
 nf=1
 mult=2
 model=pfet_g5v0d10v5
@@ -682,8 +682,8 @@ C {lab_pin.sym} 3460 -700 0 0 {name=l302 lab=vcpt}
 C {lab_pin.sym} 3500 -700 0 1 {name=l303 lab=vdd}
 C {lab_pin.sym} 3500 -670 0 1 {name=l304 lab=vcpt}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3480 -560 0 0 {name=MNV
-W=1
-L=4
+W=1.5
+L=6
 nf=1
 mult=1
 model=nfet_g5v0d10v5

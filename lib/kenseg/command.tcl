@@ -14,6 +14,7 @@ namespace eval kenseg::command {
             {out designs path "folder that receives NAME/NAME.params"}
             {supply-max 600 number "supply row in uA"}
             {area-max 60000 number "area row in um2"}
+            {samples designs/module/mod_level.samples path "module mismatch samples that size the reference DAC"}
             {draft no flag "write the params file with its refusals and exit 0"}
         }
         show {
@@ -177,10 +178,19 @@ proc kenseg::command::size {root arguments} {
         set prefix [dict get {linear pwl arctan atan exponential exp} [dict get $values fn]]
         set name $prefix$count
     }
+    set samples [dict get $values samples]
+    if {[file pathtype $samples] eq "relative"} {
+        set samples [file join $root $samples]
+    }
     set options [dict create name $name fn [dict get $values fn] vin [list $low $high] segments $count \
-        vdd $vdd icut $icut r [dict get $values r] \
+        vdd $vdd icut $icut r [dict get $values r] samples $samples \
         supply_max [dict get $values supply-max] area_max [dict get $values area-max]]
-    set sizing [kenseg::size::run $options]
+    if {[catch {kenseg::size::run $options} sizing]} {
+        if {[string match "refdac: *" $sizing]} {
+            fail "size: $sizing"
+        }
+        return -code error $sizing
+    }
 
     # Refuse, or write the dict
     set refusals [dict get $sizing refusals]

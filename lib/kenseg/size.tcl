@@ -31,6 +31,11 @@ namespace eval kenseg::size {
     variable ladder_current 6e-6
     variable reference_current 4e-6
     variable segment_area 5500.0
+
+    # Reference DAC: converters drawn from the module samples, and the unit mismatch assumed until the units are drawn
+    variable refdac_draws 4000
+    variable refdac_seed 1
+    variable refdac_unit_sigma 0.02
     variable fixed_area 10000.0
 }
 
@@ -421,6 +426,12 @@ proc kenseg::size::run {options} {
     }
     say [format "size: planned supply %.1f uA, area %.0f um2" [expr {$supply * 1e6}] $area]
 
+    # Size the reference DAC for the module mismatch samples
+    set refdac [reference_dac [dict get $options samples] $count $vlow $vhigh]
+    say [format "size: reference DAC +-%.1f mV, %d coarse bits of %.2f mV, %d fine bits of %.3f mV, for a step sigma of %.2f uA" \
+        [dict get $refdac range_mv] [dict get $refdac coarse_bits] [dict get $refdac coarse_step_mv] \
+        [dict get $refdac fine_bits] [dict get $refdac fine_step_mv] [dict get $refdac level_sigma_ua]]
+
     return [dict create \
         name [dict get $options name] \
         function $function \
@@ -439,5 +450,48 @@ proc kenseg::size::run {options} {
         supply_ua [format %.1f [expr {$supply * 1e6}]] \
         area_um2 [format %.0f $area] \
         segment $segments \
+        refdac $refdac \
         refusals $refusals]
+}
+
+# Reference DAC range and split from module mismatch samples
+# The level sigma that the range was sized for is the sample sigma of the step, rounded up to 0.01 uA,
+# and the module's level_sigma row holds the module to it.
+proc kenseg::size::reference_dac {path segments vlow vhigh} {
+    variable refdac_draws
+    variable refdac_seed
+    variable refdac_unit_sigma
+    set samples [kenseg::refdac::read_samples $path]
+    set spread [kenseg::refdac::spread $samples $segments $refdac_draws $refdac_seed $vlow $vhigh]
+    set range [kenseg::refdac::range $spread]
+    set split [kenseg::refdac::coarse_fine $range $refdac_unit_sigma]
+    set steps [lmap sample $samples {lindex $sample 0}]
+    set offsets [lmap sample $samples {lindex $sample 1}]
+    set shiftSigma 0.0
+    foreach entry $spread {
+        set shiftSigma [expr {max($shiftSigma, [lindex $entry 1])}]
+    }
+    dict create \
+        samples [llength $samples] \
+        level_sigma_ua [format %.2f [expr {ceil(100.0 * [sigma $steps] - 1e-9) / 100.0}]] \
+        offset_sigma_mv [format %.2f [sigma $offsets]] \
+        shift_sigma_mv [format %.2f $shiftSigma] \
+        range_mv [format %.1f $range] \
+        unit_sigma $refdac_unit_sigma \
+        coarse_bits [dict get $split coarse_bits] \
+        coarse_step_mv [format %.3f [dict get $split coarse_step_mv]] \
+        fine_bits [dict get $split fine_bits] \
+        fine_step_mv [format %.4f [dict get $split fine_step_mv]] \
+        fine_range_mv [format %.3f [dict get $split fine_range_mv]]
+}
+
+# Sample sigma about the mean
+proc kenseg::size::sigma {values} {
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set square 0.0
+    foreach value $values {
+        set square [expr {$square + ($value - $mean) ** 2}]
+    }
+    expr {sqrt($square / ($count - 1))}
 }
