@@ -73,10 +73,13 @@ end
 print tail_scale
 set st = "$&tail_scale"
 
-* write the transfer at the target setting
+* write the transfer at the target setting, and find its balance as the input-referred offset
 alter vscale dc = $st
 dc vdiff -0.5 0.5 0.004
 let isink = -i(vout)
+meas dc vbalance when isink=0
+let offset_mv = vbalance*1e3
+print offset_mv
 let ixclamp = -i(vdc)
 let iyclamp = i(vsc)
 let idd = -i(vdd) - i(vdc)

@@ -20,6 +20,7 @@ set low [measure::at $vdiff $isink -$saturated]
 measure::figure icut_hi_ua [expr {$high * 1e6}]
 measure::figure icut_lo_ua [expr {$low * 1e6}]
 measure::figure level_spread_pct [expr {100.0 * abs(abs($high) - abs($low)) / $icut}]
+measure::figure step_ua [expr {($high - $low) * 1e6}]
 
 # clamp currents where their diodes conduct
 set clampX [dict get $table ixclamp]
