@@ -19,12 +19,15 @@ layout: $(CELLS:%=build/gds/%.gds) $(TEST_CELLS:%=build/gds/%.gds)
 
 # xschem writes no netlist, and still exits 0, when it finds no .xschem folder in HOME,
 # so it runs with a HOME of its own and the output is checked.
+# Every multiplied device gets mult as well as m, so that it has the mismatch of its whole area,
+# because the kit divides its mismatch by sqrt(l * w * mult) and xschem's LVS format writes m alone.
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	mkdir -p build/netlist build/home/.xschem
 	rm -f $@
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set lvs_netlist 1; set top_is_subckt 1' -o build/netlist -N $*.spice $< > build/netlist/$*.xschem.txt 2>&1
 	grep -q '^\.subckt $* ' $@
+	sed -i -E 's/ m=([0-9]+)$$/ mult=\1 m=\1/' $@
 
 build/gds/%.gds: layout/%.tcl layout/lib/strip.tcl
 	mkdir -p build/gds build/mag

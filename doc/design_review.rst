@@ -48,7 +48,7 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
      - medium
      - Minimum-area followers, sources and mirrors give about 22.5 mV of input-referred offset (sigma) per segment. All eight segments then trim inside plus and minus 60 mV with a probability of only 0.94, under the 0.95 of the Monte Carlo row.
      - The offset budget is 13 mV sigma per segment, which takes about three times the minimum gate area in the followers, the Itail/2 sinks and the output mirrors. The area budget grows to 54,000 um2.
-     - Not covered yet. pwl8 brings the code_headroom and mc_yield rows, and the followers and DACs bring the module offset row.
+     - Module sign-off row offset over 40 extracted seeds at tt, met at 10.3 mV for the module without followers and DACs, after the loads, copies, x mirror and Icut sources were lengthened (20.2 mV before). The followers and DAC switches come with the shifters and DACs, and pwl8 brings the code_headroom and mc_yield rows.
    * - R8
      - high
      - The CI plan held 55 trims of about 46 s each and two faults that each reran a pwl8 trim. That is about 21 min on two cores before the bandwidth runs, and the 60 min limit would be missed.
@@ -88,7 +88,7 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
      - high
      - A segment's step height is the X mirror current less the Y mirror current, built from paths carrying 2 to 10 uA. With 1% mismatch in each, the step has a sigma of 0.147 uA (3.7%), and neither DAC trims it. After four steps the output is 0.21 uA sigma off the endpoint line, 0.65% of swing against 0.10% in the budget, and moving the references to absorb it costs 17.5 mV sigma on top of the 13 mV offset.
      - Still open. A 24-sample mismatch run of the module schematic (tt, 27 C, mismatch models, seeds 1 to 24, saturated levels read at plus and minus 0.45 V) gave a step of 3.96 uA with a sigma of 0.40 uA (10%), nearly three times the case's estimate, and an output offset at balance of 0.29 uA sigma (about 24 mV at the input). Note that the schematic carries m without mult, so devices with m above 1 were given the mismatch of one finger, which overstates the sigma somewhat. Either a per-segment step trim is added, or the mirrors and the reference DAC range are sized for the accumulated error. An eight-segment Monte Carlo must decide before the DACs are drawn.
-     - Not covered yet. The case stands in signoff/pending. The pwl8 mc_yield and code_headroom rows will cover it.
+     - Partly. The redrawn module's step sigma is 0.19 uA (4.7%) over 40 extracted seeds, held by the module level_sigma row, and ``kenseg size`` sizes the reference DAC range for it from the samples (plus and minus 94 mV for pwl8). The case stays in signoff/pending until the pwl8 mc_yield and code_headroom rows cover it.
    * - C3
      - medium
      - The 10 us supply ramp injects about 33 nA through 100 fF into the bias core, which can start a core whose start-up circuit is too weak or disconnected, so the bench passes. A ramp of 10 ms injects 33 pA, and the core can stay at zero current.
@@ -113,7 +113,7 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
      - medium
      - An 8-bit binary reference DAC has a mid-scale carry with a sigma of 16 unit sigmas. Units that fit give about 10% sigma, non-monotonic codes in a quarter of the DACs and steps near 10 mV, which a nominal run would not see.
      - The reference DAC is a coarse and a fine part with overlapping ranges, and trim tries both sides of every coarse boundary. The ref_dac row runs over 40 fixed seeds as well as at every condition.
-     - Not covered yet. The reference DAC and its row stand in signoff/pending.
+     - The split is computed by ``kenseg size`` from the module's mismatch samples (4 coarse bits of 12.5 mV and 4 fine bits of 1.62 mV for pwl8, at an assumed 2% unit mismatch), and tests/refdac.test holds the model. The reference DAC and its row are not drawn yet and stand in signoff/pending.
    * - S5
      - medium
      - The CI table counted too little for the pwl8 transients and assumed two busy cores where one sign-off kept 1.3 busy, and it assumed a 30-fold speed-up of the dc sweeps under the kit's HSPICE mode that no run had shown. Trim's op sweeps run in the same mode.

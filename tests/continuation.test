@@ -65,7 +65,8 @@ test continuation-fallbacks {one fallback at most per sweep with the instance} -
     list $sweeps_with [expr {$fallbacks_with <= $sweeps_with}]
 } -result {1 1}
 test continuation-hsa-cold {every point falls back without the instance} -body {
-    expr {$fallbacks_without >= 21}
+    listed_check continuation-hsa-cold [expr {$fallbacks_without >= 21}] \
+        "$fallbacks_without gmin fallbacks over 21 points without the instance"
 } -result 1
 test continuation-same-balance {both paths find the same balance within 10 uV} -body {
     expr {abs($balance_with - $balance_without) < 1e-5}

@@ -4,11 +4,11 @@ The segment module, cell `module`, is one clipped transconductor of the converte
 
 ## Circuit
 
-An nfet_g5v0d10v5 pair (M1 on `vinp`, M2 on `vrefp`, W/L 2.7/4 in two fingers each) carries the tail current Itail. Its loads are pfet diodes (M3A, M3B), each two units of W/L 4/2, so the pair drains d1 and d2 move only with the load Vsg. One unit of each load (MC1, MC2) copies half of the load current into the clipping nodes x and y. Each clipping node also receives a pfet source of Icut/2 (MSX, MSY) and is drained by an nfet sink of Itail/4 (MKX, MKY), so its surplus is (e + Icut)/2 at x and (Icut - e)/2 at y, with e = I1 - Itail/2.
+An nfet_g5v0d10v5 pair (M1 on `vinp`, M2 on `vrefp`, W/L 2.7/4 in two fingers each) carries the tail current Itail. Its loads are pfet diodes (M3A, M3B), each two units of W/L 4/4, so the pair drains d1 and d2 move only with the load Vsg. One unit of each load (MC1, MC2) copies half of the load current into the clipping nodes x and y. Each clipping node also receives a pfet source of Icut/2 (MSX, MSY) and is drained by an nfet sink of Itail/4 (MKX, MKY), so its surplus is (e + Icut)/2 at x and (Icut - e)/2 at y, with e = I1 - Itail/2.
 
 The node x has one nfet diode (MXD), which takes a surplus and is mirrored twice over to `iout` as a sink (MXO). The node y has one pfet diode (MYD), which supplies a deficit and is mirrored twice over to `iout` as a source (MYO). A further pfet source (MSO) adds Icut into `iout`. The current sunk from `iout` is then max(0, e + Icut) - max(0, e - Icut) - Icut, which is clamp(e, -Icut, +Icut). Because the copies carry half of the pair currents, the module draws about 2 * Itail + Icut in its saturated-high state, and the reference and bias branches add about 10 uA.
 
-Every mirror is a low-voltage cascode mirror, and every unit of a ratio is the same device, because the narrow and wide devices of the kit fall in different model bins. A copy of W/L 2/2 against a load of W/L 4/2 was 12% off its half. The cascode gate of each mirror follows the current that the mirror carries. The nfet cascodes of the tail, the sinks and the x mirror share `vcn`, and the pfet cascodes of the loads, the copies and the y mirror share `vcpt`. Both come from a quarter copy of the tail reference (MNV into the diode MBPT, and MPV from it into the diode MBN), so they rise with the trimmed tail over temperature and keep the tail mirror and the sinks saturated at ss and 125 C. The Icut sources keep their cascode gate `vcp`, set by MBP from a copy of Icut. The tail units are W/L 4/4, which lowers their saturation voltage at the trimmed tail of 125 C.
+Every mirror is a low-voltage cascode mirror, and every unit of a ratio is the same device, because the narrow and wide devices of the kit fall in different model bins. A copy of W/L 2/2 against a load of W/L 4/2 was 12% off its half on the schematic. The cascode gate of each mirror follows the current that the mirror carries. The nfet cascodes of the tail, the sinks and the x mirror share `vcn`, and the pfet cascodes of the loads, the copies and the y mirror share `vcpt`. Both come from a quarter copy of the tail reference (MNV into the diode MBPT, and MPV from it into the diode MBN), so they rise with the trimmed tail over temperature and keep the tail mirror and the sinks saturated at ss and 125 C. The Icut sources keep their cascode gate `vcp`, set by MBP from a copy of Icut. The tail units are W/L 6/6, wider than the first drawing's 2/4 to lower their saturation voltage at the trimmed tail of 125 C, and longer for matching. The loads and copies (W/L 4/4), the x and y mirrors (1/4 and 2/4) and the Icut sources (4/8) are sized for the offset and level rows (see Matching).
 
 When a clipping node's current runs the other way, the node is held by a clamp. The x clamp MXK is an nfet follower from `vdd_clamp`, and the y clamp MYK a pfet follower into `vss_clamp`. Each clamp gate comes from a replica stack of its node's diode and of the clamp itself (MXK1 and MXK2 fed by MSR, MYK1 and MYK2 fed by MNR). In weak inversion the diode and clamp currents have a constant product, so the replica ratio sets a crossover current of a few tens of nA. A smaller crossover current sharpens the clipping knee and cuts the clamp leak, and a larger one shortens the swing of x and y between states, which sets the transition delay.
 
@@ -49,7 +49,7 @@ The window sweep has 10 mV steps, so window_margin_mv reads up to 10 mV low. The
 
 `signoff` runs every deck under the kit's HSPICE compatibility mode (ngbehavior=hsa), which the sky130 models need for their nf convention. In that mode ngspice 45 solves every point of a dc sweep as a new operating point from its junction start, instead of starting from the previous point. The module does not converge from the junction start by plain Newton iteration even with 2,000 iterations, so every point fell back to dynamic gmin stepping, about 0.1 s a point on the extracted cell. Nodesets showed that the cascoded diode nodes pc, tb and xa are the ones that need a start value. The redrawn module can remove that need, but the decks must not depend on it.
 
-A circuit that holds an event-driven instance takes the mixed-mode path of ngspice, which starts each point from the previous solution and falls back to a full operating point only where that fails, as ngspice does without the compatibility mode. benches/continuation.spice adds such an instance (an idle adc_bridge), and signoff/module.toml includes it in every simulation. The compatibility mode stays on. Note that ngspice lowers trtol to 1 for a circuit with such an instance, which tightens the transient time step. The mod_tran step is bounded at 0.05 ns, so its figures did not move. tests/continuation.test holds both paths on the schematic module, so a change of ngspice that removes the mixed-mode path is seen.
+A circuit that holds an event-driven instance takes the mixed-mode path of ngspice, which starts each point from the previous solution and falls back to a full operating point only where that fails, as ngspice does without the compatibility mode. benches/continuation.spice adds such an instance (an idle adc_bridge), and signoff/module.toml includes it in every simulation. The compatibility mode stays on. Note that ngspice lowers trtol to 1 for a circuit with such an instance, which tightens the transient time step. The mod_tran step is bounded at 0.05 ns, so its figures did not move. tests/continuation.test holds both paths on the schematic module. The redrawn module's schematic converges from the junction start, so that test can no longer show the cold start and lists it as a miss, while its extracted netlist still falls back at every point: one mod_dc run at ff, -40 C and 3.135 V took 571 s without the instance and 20 s with it (commit 209caf8).
 
 | bench, one condition, extracted cell | before | after |
 |---|---|---|
@@ -87,29 +87,34 @@ The table below compares every module figure of `signoff run signoff/module.toml
 
 ## Measured figures
 
-The table below was made by `signoff run signoff/module.toml` on commit 34999d7, on the netlist that Magic extracted from the layout with wiring capacitance and no wiring resistance. DRC, LVS and PEX passed, both faults were caught (mirror_doubled by level_spread, at 160% to 278%), and the run ended in SIGNOFF OPEN. The cell measures 5,019 um2, with 736 fF of wiring, of which 34 fF is on x and 37 fF on y.
+The table below was made by `signoff run signoff/module.toml` on commit 209caf8, on the netlist that Magic extracted from the layout with wiring capacitance and no wiring resistance. DRC, LVS and PEX passed, both faults were caught (mirror_doubled by level_spread, at 153% to 255%), and the run ended in SIGNOFF OPEN. The cell measures 6,422 um2, with 939 fF of wiring, of which 37 fF is on x and 41 fF on y.
 
 | row | unit | limit | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C | ff -40 C | ff 27 C | ff 125 C |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| level_spread | % | <= 2 | 1.749 | 1.11 | 0.3535 | 1.742 | 0.9841 | 0.1768 | 1.689 | 1.194 | 0.5224 |
-| gm_range_low | uA/V | <= 10.77 | 9.526 | 9.803 | 9.817 | 9.324 | 9.579 | 9.585 | 9.725 | 10.02 | 10.05 |
-| gm_range_high | uA/V | >= 13.04 | 13.94 | 14 | 13.77 | 13.61 | 13.66 | 13.45 | 14.26 | 14.33 | 14.09 |
-| curvature | % | <= 0.10 | 0.1522 | 0.08181 | 0.08763 | 0.1293 | 0.08115 | 0.0859 | 0.1699 | 0.09103 | 0.09979 |
-| clamp_leak | nA | <= 20 | 0.01822 | 0.01918 | 0.04692 | 0.01699 | 0.01784 | 0.04554 | 0.0195 | 0.02055 | 0.04833 |
-| window | mV | >= 50 | 402.3 | 489.1 | 364.2 | 401.3 | 484.8 | 278.4 | 405.1 | 492.8 | 444.6 |
-| delay | ns | <= 8 | 16.27 | 15.5 | 20.94 | 16.64 | 15.81 | 21.38 | 15.96 | 15.23 | 20.48 |
-| glitch (stretch) | fC | <= 3 | 98.25 | 110.5 | 174.9 | 99.95 | 112.3 | 173.3 | 96.38 | 109.1 | 176.6 |
-| module_current | uA | <= 50 | 23.64 | 31.62 | 44.52 | 24.3 | 32.57 | 46 | 23.05 | 30.74 | 43.17 |
+| level_spread | % | <= 2 | 1.313 | 0.8721 | 0.3775 | 0.8894 | 0.4521 | 0.02293 | 1.688 | 1.301 | 0.7689 |
+| gm_range_low | uA/V | <= 10.77 | 9.533 | 9.81 | 9.779 | 9.307 | 9.575 | 9.54 | 9.752 | 10.04 | 10.02 |
+| gm_range_high | uA/V | >= 13.04 | 13.93 | 13.92 | 13.54 | 13.59 | 13.58 | 13.2 | 14.26 | 14.26 | 13.88 |
+| curvature | % | <= 0.10 | 0.1485 | 0.06135 | 0.06244 | 0.1234 | 0.05453 | 0.05671 | 0.1632 | 0.07686 | 0.06817 |
+| clamp_leak | nA | <= 20 | 0.01043 | 0.01077 | 0.03866 | 0.01038 | 0.01066 | 0.03849 | 0.01048 | 0.01087 | 0.03883 |
+| window | mV | >= 50 | 442 | 330.5 | 159.7 | 412.5 | 287.3 | 127.5 | 433.2 | 374.5 | 195.2 |
+| delay | ns | <= 8 | 28.59 | 26.17 | 32.93 | 29.22 | 26.67 | 33.78 | 27.99 | 25.73 | 32.13 |
+| glitch (stretch) | fC | <= 3 | 104.2 | 128.9 | 218.2 | 104.4 | 128.9 | 216.9 | 104 | 129.4 | 219.9 |
+| module_current | uA | <= 50 | 23.64 | 31.69 | 44.97 | 24.37 | 32.7 | 46.59 | 22.99 | 30.75 | 43.49 |
+
+| row | unit | limit | tt 27 C, 40 seeds |
+|---|---|---|---|
+| level_sigma | uA | <= 0.20 | 0.190 |
+| offset | mV | <= 13 | 10.25 |
 
 Two rows are missed, curvature and delay, and both stand in signoff/pending. The glitch row is a stretch row, so it gates nothing, and it is missed at every condition.
 
-Against the first module (the table of Simulation speed), the redraw brings the supply at the trimmed tail of ss and 125 C from 59.1 to 46.0 uA and the window there from 183 to 278 mV, and meets the 125 C curvature. It costs delay and glitch, because x and y are now charged with half of the pair currents, and 1,600 um2 of area for the two-unit loads and the wider tail.
+Against the first module (the table of Simulation speed), the redraw brings the supply at the trimmed tail of ss and 125 C from 59.1 to 46.6 uA and meets the 125 C curvature. It costs delay and glitch, because x and y are now charged with half of the pair currents and drive larger mirror gates, and 3,000 um2 of area for the two-unit loads, the wider tail and the matching sizes. The window at ss and 125 C is 128 mV, against 183 mV for the first module, because the longer loads lower the pair drains.
 
 The curvature misses only at -40 C, where the trimmed tail gives r near 3 and the pair's own compression is close to the row. The delay is set by the rising edge. In the saturated-low state the x clamp holds x well below the MXD level, and x must rise on the copy current before MXO carries current. The glitch is the overshoot of the sink side as the segment enters the saturated-high state, while y moves from its clamp level to the MYD level.
 
 ### Pair width
 
-The pair width was swept on the extracted module at every condition, with the tail reference scaled as 1/W so that the target gm sits near the middle tail code. The table gives the worst figure over the nine conditions, from `signoff sim` of mod_level, mod_dc and mod_tran on copies of the project with the finger width of the pair changed in the layout generator and the schematic.
+The pair width was swept on the extracted module at every condition, on commit 34999d7 (the redraw before the matching sizes), with the tail reference scaled as 1/W so that the target gm sits near the middle tail code. The table gives the worst figure over the nine conditions, from `signoff sim` of mod_level, mod_dc and mod_tran on copies of the project with the finger width of the pair changed in the layout generator and the schematic.
 
 | pair W/L (two fingers) | curvature % | window mV | delay ns | glitch fC | module_current uA | level_spread % | clamp_leak nA |
 |---|---|---|---|---|---|---|---|
@@ -122,7 +127,7 @@ A narrower pair runs a larger tail for the same gm, so r rises. Its curvature at
 
 ### Clipping node
 
-The x and y nodes swing between the clamp level and the diode level at every transition. In weak inversion the clamp and diode currents have a constant product Ix^2, set by the replica, so the swing from a saturated state to the knee is about n * kT/q * ln(Smax / Ix), where Smax is the largest surplus, and the knee is about Ix wide. Raising Ix shortens the swing but widens the knee, as the probes below show. They were run on edited copies of the extracted netlist at tt 27 C, ss 125 C and ff -40 C.
+The x and y nodes swing between the clamp level and the diode level at every transition. In weak inversion the clamp and diode currents have a constant product Ix^2, set by the replica, so the swing from a saturated state to the knee is about n * kT/q * ln(Smax / Ix), where Smax is the largest surplus, and the knee is about Ix wide. Raising Ix shortens the swing but widens the knee, as the probes below show. They were run on edited copies of the extracted netlist of commit 34999d7 at tt 27 C, ss 125 C and ff -40 C.
 
 | replica currents | delay ns | glitch fC | curvature % | level_spread % |
 |---|---|---|---|---|
@@ -134,8 +139,33 @@ A standing current in both clipping diodes, taken out at `iout` by a matched cop
 
 ## Crossings
 
-The bench suite was run once outside CI on the extracted redrawn module at the crossings of the specification's ranges: `signoff sim signoff/module.toml BENCH --corner ff --at vdd=3.135` for mod_level, mod_dc and mod_tran, and mod_level and mod_tran at ss and -40 C, which is also one of the nine sign-off conditions. The module has no resistors or capacitors of the kit, so the passive crossings do not apply to it. The cell works at both crossings. Every row that it meets at 3.3 V is met there (at ff, 125 C and 3.135 V the supply is 43.4 uA and the window 284 mV), and curvature, delay and glitch miss there as they do at 3.3 V (0.162% at ff, -40 C and 3.135 V, 20.7 ns and 175 fC at ff, 125 C and 3.135 V).
+The benches were run once outside CI on the extracted module of commit 209caf8 at the crossings of the specification's ranges: `signoff sim signoff/module.toml BENCH --corner ff --at vdd=3.135` for mod_level, mod_dc and mod_tran. Slow and cold (ss at -40 C) is one of the nine sign-off conditions. The module has no resistors or capacitors of the kit, so the passive crossings do not apply to it. The cell works at the ff, 3.135 V crossing. Every row that it meets at 3.3 V is met there (the supply is 43.9 uA and the offset sigma 10.2 mV), but the window at 125 C narrows to 75 mV, and curvature, delay and glitch miss there as they do at 3.3 V (0.159% at -40 C, 33.5 ns and 212 fC at 125 C).
 
-## Mismatch
+## Matching
 
-The saturated levels were read on the schematic with the kit's mismatch models, at tt and 27 C, for seeds 1 to 24 (a scratch run outside CI). The step from the saturated-low to the saturated-high level was 3.96 uA with a sigma of 0.40 uA (10%), and the output at balance had a sigma of 0.29 uA, about 24 mV at the input. Neither trim DAC moves the step, so this must be settled before the DACs are drawn. The schematic gives m without mult, so devices with m above 1 got the mismatch of one finger, and the sigma is somewhat overstated.
+The saturated levels and the balance were read over 40 fixed seeds of the kit's mismatch models at tt and 27 C, on the extracted netlist, where every finger is a device of its own and gets the mismatch of its own area. The level_sigma row holds the sigma of the step from the saturated-low to the saturated-high level, and the offset row the sigma of the input at which the output crosses zero.
+
+The contributors were found by running the same 40 seeds with the mismatch of one group of devices at a time. Every device outside the group was given a mult of 1e12, which scales its mismatch to nothing and leaves its current alone, because the kit divides the mismatch by the square root of l * w * mult. The groups are named by their gates.
+
+| group | offset mV, redraw | offset mV, matching sizes | step sigma uA, redraw | step sigma uA, matching sizes |
+|---|---|---|---|---|
+| all devices | 20.50 | 10.25 | 0.366 | 0.190 |
+| pair (vinp, vrefp) | 3.70 | 3.34 | 0.000 | 0.000 |
+| loads and copies (d1, d2) | 16.47 | 7.83 | 0.252 | 0.089 |
+| tail, sinks and tail replica (itail) | 5.93 | 5.88 | 0.145 | 0.096 |
+| x mirror (x) | 9.06 | 4.04 | 0.150 | 0.050 |
+| y mirror (y) | 0.00 | 0.00 | 0.118 | 0.061 |
+| Icut sources and x replica (pc) | 5.69 | 2.45 | 0.102 | 0.043 |
+| Icut sinks (icut) | 0.00 | 0.00 | 0.102 | 0.113 |
+| cascodes and bias diodes (vcn, vcp, vcpt) | 0.66 | 0.70 | 0.039 | 0.069 |
+| clamps, replicas and dummies | 0.01 | 0.00 | 0.000 | 0.000 |
+
+The redraw had W/L 4/2 loads and copies, 1/2 x mirror, 2/2 y mirror, 4/4 tail units and 2/4 Icut sources. The loads and copies carried most of the offset, because a copy error is a fraction of I1, which is about twice Icut at balance. Their length was doubled, which halves the sigma of their current for twice the gate area, and the x mirror and the Icut sources were changed the same way. The price is gate capacitance on d1, d2 and x, which costs about 5 ns of delay each for the loads and the x mirror. The tail units went from 4/4 to 6/6, yet their share of the offset stayed near 5.9 mV, which this run does not explain. The Icut sinks now carry the largest share of the step sigma, because MNM sets the current of every Icut source, and they are the next devices to enlarge.
+
+The contributor runs used the 40 sample decks of the sign-off runs of commits f98ced2 (redraw) and 209caf8 (matching sizes) with the edited netlists, outside CI. Sigmas are sample sigmas over the 40 seeds.
+
+The reference DAC is sized from these samples by `kenseg size` (the user guide gives the model): plus and minus 93.7 mV for pwl8, 4 coarse bits of 12.5 mV and 4 fine bits of 1.62 mV, with 2% unit mismatch assumed until the DAC units are drawn. The largest shift sigma of any segment is 23.0 mV.
+
+## Mismatch of the first module
+
+The saturated levels of the first module were read on the schematic with the kit's mismatch models, at tt and 27 C, for seeds 1 to 24 (a scratch run outside CI). The step from the saturated-low to the saturated-high level was 3.96 uA with a sigma of 0.40 uA (10%), and the output at balance had a sigma of 0.29 uA, about 24 mV at the input. Neither trim DAC moves the step, so this must be settled before the DACs are drawn. The schematic gives m without mult, so devices with m above 1 got the mismatch of one finger, and the sigma is somewhat overstated.

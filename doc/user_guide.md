@@ -20,6 +20,7 @@ Size places the breakpoints of the target at equal output steps, because every s
 | -icut | auto | Icut in uA, auto gives 16 uA over the segment count, so the swing stays 32 uA |
 | -r | auto | Itail/Icut at tt, 27 C and the middle tail code, auto takes the lowest value in 0.1 steps that holds the r rule |
 | -supply-max, -area-max | 600, 60000 | supply row in uA and area row in um2 |
+| -samples | designs/module/mod_level.samples | module mismatch samples that size the reference DAC |
 | -draft | off | write the params file with its refusals recorded and exit 0 |
 
 The targets are the linear, arctan and exponential functions of the paper, mapped from its 5 V rail onto the configured supply and scaled so that the input range gives the full swing. The output levels of the breakpoints stay at equal steps, and size moves each breakpoint along the input to lower the inherent error of the piecewise-linear fit, which no trim can remove. It prints that error as a share of the output swing and, through the inverse of the target as the paper measures it, as a share of the input range. For the arctan target the input figure is 0.76% with 8 segments and 0.39% with 12.
@@ -38,6 +39,17 @@ Size refuses a sizing, naming the segment and the condition, in these cases:
 | planned area, 5,500 um2 a segment plus 10,000 um2 | the area row |
 
 The tail code is modelled as a scale of 0.65 to 1.35 over codes 0 to 63 on a reference that follows (T / 300.15 K)^1.75. A target gm that no code reaches is refused as well.
+
+## Reference DAC
+
+Trim places the reference of every segment on the endpoint line, so unequal step heights and offsets of the modules are paid in reference DAC range. Size reads the module mismatch samples (one line per seed with the step height in uA and the input-referred offset in mV), builds 4,000 converters of N segments from them with a fixed seed, and computes for each the shift that moves every segment centre onto the endpoint line. The range is the largest mean plus four sigma of any segment's shift, and at least 60 mV. The coarse and fine split then takes the largest fine step whose worst step at three sigma of its mid-scale carry stays at 2 mV, and the coarse step whose worst step stays below the fine range while the coarse part spans the whole range, with the fewest units. The unit mismatch is assumed at 2% until the DAC units are drawn. Size writes all of it into the `refdac` entry of the params dict, with the step sigma of the samples rounded up to 0.01 uA as `level_sigma_ua`, which the module's level_sigma row must hold.
+
+The samples file is written from a mismatch run of the extracted module:
+
+    signoff sim signoff/module.toml mod_level --corner tt --samples 40
+    tclsh tools/mismatch_samples.tcl build/signoff/module.sim.mod_level/spec/mod_level designs/module/mod_level.samples
+
+The range model is in lib/kenseg/refdac.tcl, and tests/refdac.test holds it against hand figures and holds its sigma against an enumeration of every pair of samples.
 
 ## Equations and the beta convention
 
@@ -72,6 +84,10 @@ Vmax is predicted about 0.25 V high at every corner, so the square-law window of
 | params.test | the committed params files of pwl8 and atan12 against a rebuild |
 | size_input.test | every refusal just past and just inside its limit, and bad input |
 | prediction.test | size's gm, Vmin and Vmax against sweeps of the module schematic at tt, ss and ff, 27 C, within 20% |
+| refdac.test | the reference DAC range model against hand figures and a second computation |
+| measure.test | the bench measurement helpers on hand-made sweeps |
+| mod_dc.test, mod_tran.test | the module benches on an ideal behavioural module with known figures |
+| continuation.test | the dc sweep continuation under the kit's HSPICE mode on the module schematic |
 
 The prediction sweeps read Vmin where the pair current falls 2% below its value at 2.45 V common mode, and Vmax where the slope at balance falls 2%. The prediction test needs build/netlist/module.spice, so you run `make netlist` first.
 
