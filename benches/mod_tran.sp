@@ -70,7 +70,7 @@ print delay_rise_ns delay_fall_ns delay_again_ns delay_ns
 
 * run the slow transitions on a coarser step and write them on the uniform time grid
 set tend = "$&tend_nom"
-tran 0.2n $tend
+tran 0.5n $tend
 let isink = -i(vout)
 let vin = v(vinp)
 linearize isink vin

@@ -35,6 +35,8 @@ The benches are plain ngspice decks that `signoff` runs on the extracted netlist
 | tail_scale | mod_level, mod_dc | tail scale that gives the 11.85 uA/V target, found from gm_uav and refined once |
 | icut_hi_ua, icut_lo_ua | mod_level | sunk current at vinp - vrefp = +0.45 V and -0.45 V, at tail_scale |
 | level_spread_pct | mod_level | the difference of the magnitudes of the two levels, as a share of the 2 uA Icut |
+| step_ua | mod_level | the high level less the low level, whose sigma over 40 seeds is the level_sigma figure |
+| offset_mv | mod_level | vinp - vrefp at which the sunk current crosses zero on the transfer at tail_scale, whose sigma over 40 seeds is the offset figure |
 | curvature_pct | mod_dc | largest deviation of the transfer from clamp(g * (v - v0)) between the measured levels, with g and v0 chosen to minimise it, over -0.45 to +0.45 V, as a share of the pwl8 swing of 16 Icut. The larger of the figures at tail_scale and 8 steps either side |
 | clamp_na | mod_level | the largest of the x clamp current at balance and at +0.45 V and the y clamp current at +0.45 V |
 | window_margin_mv | mod_dc | distance from vrefp (2.45 V) to the nearest common-mode level at which the output at vinp - vrefp of 0 or plus or minus half a segment width moves by more than 1% of Icut from its value at 2.45 V, on a 10 mV sweep |
@@ -43,7 +45,7 @@ The benches are plain ngspice decks that `signoff` runs on the extracted netlist
 | delay_ns | mod_tran | time from the input crossing the static mid-level point to the output crossing its mid level, for a ramp at 84.8 V/us (the steepest slope of a 0.3 to 3.0 V sine at 10 MHz), the largest of the rising edge, the falling edge and a second rising edge after 20 ns low, which shows a clamp that recovers slowly |
 | glitch_fc | mod_tran | charge of the departure of the output from the static transfer of the input, delayed by the pure delay that makes that charge least (searched from 0 to 40 ns), over one transition at 8.48 V/us (the steepest slope of the same sine at 1 MHz) and the 300 ns after its start, the larger of a falling and a rising transition |
 
-The window sweep has 10 mV steps, so window_margin_mv reads up to 10 mV low. The glitch charge is read on a 0.2 ns grid, and an output that follows the static transfer with a pure delay reads zero. A transition that leaves a charge q adds at most 2 * f * q to the third harmonic of a tone at f, so the 14 breakpoint crossings of a 1 MHz period stay inside the -40 dBc hd3 row of pwl8 with about 3 fC each, which is the stretch row of the module. The supply figure counts the reference currents, because in the converter they come from the same rail through the bias cell.
+The window sweep has 10 mV steps, so window_margin_mv reads up to 10 mV low. The glitch charge is read on a 0.5 ns grid, and an output that follows the static transfer with a pure delay reads zero. A transition that leaves a charge q adds at most 2 * f * q to the third harmonic of a tone at f, so the 14 breakpoint crossings of a 1 MHz period stay inside the -40 dBc hd3 row of pwl8 with about 3 fC each, which is the stretch row of the module. The supply figure counts the reference currents, because in the converter they come from the same rail through the bias cell.
 
 ## Simulation speed
 

@@ -65,15 +65,15 @@ The device table lib/kenseg/devices.tcl is written by `tclsh tools/devices.tcl` 
 
 ## Prediction
 
-The table below was made by `tclsh tests/all.tcl prediction.test` on commit 06285e1, against sweeps of the module schematic at 27 C. No figure misses the 20% tolerance, so the list of misses is empty.
+The table below was made by `tclsh tests/all.tcl prediction.test` in the CI run of commit 7dd73da, against sweeps of the redrawn module schematic at 27 C. No figure misses the 20% tolerance, so the list of misses is empty.
 
 | corner | gm, size | gm, ngspice | error | Vmin, size | Vmin, ngspice | error | Vmax, size | Vmax, ngspice | error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 11.623 uA/V | 12.069 uA/V | -3.7% | 1.644 V | 1.640 V | +0.2% | 3.225 V | 2.980 V | +8.2% |
-| ss | 11.375 uA/V | 11.780 uA/V | -3.4% | 1.683 V | 1.680 V | +0.2% | 3.189 V | 2.940 V | +8.5% |
-| ff | 11.866 uA/V | 12.354 uA/V | -3.9% | 1.605 V | 1.600 V | +0.3% | 3.262 V | 3.000 V | +8.7% |
+| tt | 11.623 uA/V | 12.100 uA/V | -3.9% | 1.644 V | 1.560 V | +5.4% | 3.225 V | 2.960 V | +8.9% |
+| ss | 11.375 uA/V | 11.807 uA/V | -3.7% | 1.683 V | 1.600 V | +5.2% | 3.189 V | 2.920 V | +9.2% |
+| ff | 11.866 uA/V | 12.389 uA/V | -4.2% | 1.605 V | 1.520 V | +5.6% | 3.262 V | 2.980 V | +9.4% |
 
-Vmax is predicted about 0.25 V high at every corner, so the square-law window of size reaches higher than the swept one. The placement study uses the swept window for that reason.
+Size still models the first module's devices (W/L 4/2 loads and 2/4 tail units), so its Vmin reads about 85 mV above the redrawn module, whose wider tail units need less headroom. Vmax is predicted about 0.25 V high at every corner, so the square-law window of size reaches higher than the swept one. The placement study uses the swept window for that reason.
 
 ## Tests
 
