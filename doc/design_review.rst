@@ -118,4 +118,4 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
      - medium
      - The CI table counted too little for the pwl8 transients and assumed two busy cores where one sign-off kept 1.3 busy, and it assumed a 30-fold speed-up of the dc sweeps under the kit's HSPICE mode that no run had shown. Trim's op sweeps run in the same mode.
      - The dc sweeps keep their continuation under that mode (an event-driven instance in every module simulation), mod_dc is split so that a fault reruns only its own sweeps, and .ci/run runs the tests and the sign-offs side by side.
-     - The module sign-off took 257 CPU seconds in a clean-clone CI run on two cores of commit c8a5304 (CI 234 s wall), against 42 CPU minutes before. tests/continuation.test holds the continuation. pwl8 joins CI after one trim and one bw run are timed.
+     - In a clean-clone CI run on two cores of commit 566161f, the module sign-off took 497 CPU seconds with its 40-seed mismatch rows, against 42 CPU minutes before the change, and CI took 363 s of wall time. tests/continuation.test holds the continuation on the schematic. pwl8 joins CI after one trim and one bw run are timed.

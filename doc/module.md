@@ -162,7 +162,7 @@ The contributors were found by running the same 40 seeds with the mismatch of on
 | cascodes and bias diodes (vcn, vcp, vcpt) | 0.66 | 0.70 | 0.039 | 0.069 |
 | clamps, replicas and dummies | 0.01 | 0.00 | 0.000 | 0.000 |
 
-The redraw had W/L 4/2 loads and copies, 1/2 x mirror, 2/2 y mirror, 4/4 tail units and 2/4 Icut sources. The loads and copies carried most of the offset, because a copy error is a fraction of I1, which is about twice Icut at balance. Their length was doubled, which halves the sigma of their current for twice the gate area, and the x mirror and the Icut sources were changed the same way. The price is gate capacitance on d1, d2 and x, which costs about 5 ns of delay each for the loads and the x mirror. The tail units went from 4/4 to 6/6, yet their share of the offset stayed near 5.9 mV, which this run does not explain. The Icut sinks now carry the largest share of the step sigma, because MNM sets the current of every Icut source, and they are the next devices to enlarge.
+The redraw had W/L 4/2 loads and copies, 1/2 x mirror, 2/2 y mirror, 4/4 tail units and 2/4 Icut sources. The loads and copies carried most of the offset, because a copy error is a fraction of I1, which is about twice Icut at balance. Their length was doubled, which halves the sigma of their current for twice the gate area, and the x mirror and the Icut sources were changed the same way. The price is gate capacitance on d1, d2 and x, which costs about 5 ns of delay each for the loads and the x mirror. The tail units went from 4/4 to 6/6, yet their share of the offset stayed near 5.9 mV. A further run that split the group gave 5.1 mV to the two sinks MKX and MKY, 2.8 mV to the tail and its diode, and nothing to the tail replica MNV, because an error of the x sink is a quarter of Itail that the doubled x mirror carries to the output twice over. The sinks are the next devices to enlarge for the offset. The Icut sinks now carry the largest share of the step sigma, because MNM sets the current of every Icut source, and they are the next devices to enlarge.
 
 The contributor runs used the 40 sample decks of the sign-off runs of commits f98ced2 (redraw) and 209caf8 (matching sizes) with the edited netlists, outside CI. Sigmas are sample sigmas over the 40 seeds.
 
