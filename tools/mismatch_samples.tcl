@@ -24,7 +24,8 @@ proc collect {folder} {
             close $handle
         }
         foreach name {step_ua offset_mv} {
-            if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+            if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]
+                    || [regexp -nocase {nan|inf} [dict get $figures $name]]} {
                 error "mismatch_samples: $run has no number for $name"
             }
         }
