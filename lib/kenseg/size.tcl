@@ -31,12 +31,12 @@ namespace eval kenseg::size {
     variable ladder_current 6e-6
     variable reference_current 4e-6
     variable segment_area 5500.0
+    variable fixed_area 10000.0
 
     # Reference DAC: converters drawn from the module samples, and the unit mismatch assumed until the units are drawn
     variable refdac_draws 4000
     variable refdac_seed 1
     variable refdac_unit_sigma 0.02
-    variable fixed_area 10000.0
 }
 
 # Device figures at one condition, beta scaled to a width
