@@ -227,9 +227,8 @@ proc measure::on_grid {x0 step ys x} {
 }
 
 # Charge of the departure of an output from the static transfer of its input delayed by delay
-# The times are a uniform grid, and so is the static sweep. A stride above 1 reads every
-# stride-th time point, which the delay search uses to save time.
-proc measure::departure {times vin iout staticX staticY from to delay {stride 1}} {
+# The times are a uniform grid, and so is the static sweep.
+proc measure::departure {times vin iout staticX staticY from to delay} {
     set t0 [lindex $times 0]
     set step [expr {([lindex $times end] - $t0) / ([llength $times] - 1)}]
     set s0 [lindex $staticX 0]
@@ -243,14 +242,13 @@ proc measure::departure {times vin iout staticX staticY from to delay {stride 1}
     }
     set charge 0.0
     set previous {}
-    set last [expr {$first + ($last - $first) / $stride * $stride}]
-    for {set k $first} {$k <= $last} {incr k $stride} {
+    for {set k $first} {$k <= $last} {incr k} {
         set earlier [expr {$t0 + $k * $step - $delay}]
         set input [expr {$earlier <= $t0 ? [lindex $vin 0] : [on_grid $t0 $step $vin $earlier]}]
         set input [expr {min(max($input, $lowest), $highest)}]
         set gap [expr {abs([lindex $iout $k] - [on_grid $s0 $staticStep $staticY $input])}]
         if {$previous ne {}} {
-            set charge [expr {$charge + 0.5 * ($gap + $previous) * $step * $stride}]
+            set charge [expr {$charge + 0.5 * ($gap + $previous) * $step}]
         }
         set previous $gap
     }
@@ -258,15 +256,15 @@ proc measure::departure {times vin iout staticX staticY from to delay {stride 1}
 }
 
 # Smallest departure charge over pure delays from 0 to longest, and that delay
-# A grid of 40 delays is refined by a golden-section search around its best point, both on
-# every stride-th time point, and the charge at the delay found is read on every point.
-proc measure::glitch {times vin iout staticX staticY from to longest {stride 1}} {
+# A grid of 40 delays is refined by a golden-section search around its best point. A best delay
+# at the end of the search fails, because a longer one could give less charge.
+proc measure::glitch {times vin iout staticX staticY from to longest} {
     grid_step $times
     grid_step $staticX
     set best {}
     for {set k 0} {$k <= 40} {incr k} {
         set delay [expr {$longest * $k / 40.0}]
-        set charge [departure $times $vin $iout $staticX $staticY $from $to $delay $stride]
+        set charge [departure $times $vin $iout $staticX $staticY $from $to $delay]
         if {$best eq {} || $charge < [lindex $best 0]} {
             set best [list $charge $delay]
         }
@@ -278,17 +276,21 @@ proc measure::glitch {times vin iout staticX staticY from to longest {stride 1}}
     for {set round 0} {$round < 16} {incr round} {
         set c [expr {$b - $ratio * ($b - $a)}]
         set d [expr {$a + $ratio * ($b - $a)}]
-        if {[departure $times $vin $iout $staticX $staticY $from $to $c $stride] < [departure $times $vin $iout $staticX $staticY $from $to $d $stride]} {
+        if {[departure $times $vin $iout $staticX $staticY $from $to $c] < [departure $times $vin $iout $staticX $staticY $from $to $d]} {
             set b $d
         } else {
             set a $c
         }
     }
     set delay [expr {($a + $b) / 2.0}]
-    if {[departure $times $vin $iout $staticX $staticY $from $to $delay $stride] > [lindex $best 0]} {
-        set delay [lindex $best 1]
+    set charge [departure $times $vin $iout $staticX $staticY $from $to $delay]
+    if {$charge > [lindex $best 0]} {
+        lassign $best charge delay
     }
-    list [departure $times $vin $iout $staticX $staticY $from $to $delay] $delay
+    if {$delay > $longest - 0.01 * $spacing} {
+        fail "the best pure delay lies at the end of the search, [expr {$longest * 1e9}] ns"
+    }
+    list $charge $delay
 }
 
 # Print a figure the way signoff reads it

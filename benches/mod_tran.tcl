@@ -3,10 +3,10 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set folder [expr {[llength $argv] ? [lindex $argv 0] : ([info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ".")}]
-set setup [measure::read_setup [file join $folder mod_tran_setup.txt] {vref tfall trise tend ramp}]
+set setup [measure::read_setup [file join $folder mod_tran_setup.txt] {tfall trise tend}]
 
-# The pure delay is searched up to 40 ns, well past the longest transition delay seen.
-set longest 40e-9
+# The pure delay is searched up to 100 ns, three times the longest transition delay seen.
+set longest 100e-9
 
 # read the static transfer and the slow transitions
 set static [measure::read_table [file join $folder mod_tran_static] {v-sweep isink}]

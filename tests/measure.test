@@ -125,3 +125,30 @@ test measure-band-step-at-centre {a step on a repeated sample at the centre} -bo
     # leaves the band at the centre itself
     near_list [measure::band_edges {0 1 1 2} {0 0 5 5} 1.0 1.0] {1.0 0.0} 1e-12
 } -result 1
+
+# glitch search over pure delays
+puts "measure: glitch delay search"
+proc lagged_ramp {lag} {
+    set times {}
+    set vin {}
+    set iout {}
+    for {set k 0} {$k <= 100} {incr k} {
+        lappend times [expr {double($k)}]
+        lappend vin [expr {min(10.0, max(0.0, ($k - 10) / 5.0))}]
+        lappend iout [expr {min(10.0, max(0.0, ($k - 10 - $lag) / 5.0))}]
+    }
+    list $times $vin $iout
+}
+set staticX {}
+for {set k 0} {$k <= 10} {incr k} {
+    lappend staticX [expr {double($k)}]
+}
+test measure-glitch-delay-found {a pure lag of 20 is removed and leaves no charge} -body {
+    lassign [lagged_ramp 20] times vin iout
+    lassign [measure::glitch $times $vin $iout $staticX $staticX 0 100 40] charge delay
+    list [expr {$charge < 1e-6}] [expr {abs($delay - 20) < 1e-3}]
+} -result {1 1}
+test measure-glitch-delay-past-search {a lag past the end of the search fails} -body {
+    lassign [lagged_ramp 20] times vin iout
+    measure::glitch $times $vin $iout $staticX $staticX 0 100 10
+} -returnCodes error -match glob -result {*end of the search*}

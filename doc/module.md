@@ -43,7 +43,7 @@ The benches are plain ngspice decks that `signoff` runs on the extracted netlist
 | idd_lo_ua, idd_active_ua, idd_hi_ua, idd_ua | mod_level | current drawn from the 3.3 V rail (vdd, vdd_clamp and the two reference currents) at -0.45 V, balance and +0.45 V at tail_scale, and the largest of the three |
 | idd_code63_ua | mod_dc | the same at tail scale 1.35 with the design-point reference of 2.5 uA at every temperature, the condition of the first module's supply row |
 | delay_ns | mod_tran | time from the input crossing the static mid-level point to the output crossing its mid level, for a ramp at 84.8 V/us (the steepest slope of a 0.3 to 3.0 V sine at 10 MHz), the largest of the rising edge, the falling edge and a second rising edge after 20 ns low, which shows a clamp that recovers slowly |
-| glitch_fc | mod_tran | charge of the departure of the output from the static transfer of the input, delayed by the pure delay that makes that charge least (searched from 0 to 40 ns), over one transition at 8.48 V/us (the steepest slope of the same sine at 1 MHz) and the 300 ns after its start, the larger of a falling and a rising transition |
+| glitch_fc | mod_tran | charge of the departure of the output from the static transfer of the input, delayed by the pure delay that makes that charge least (searched from 0 to 100 ns, and a best delay at the end of the search fails), over one transition at 8.48 V/us (the steepest slope of the same sine at 1 MHz) and the 300 ns after its start, the larger of a falling and a rising transition |
 
 The window sweep has 10 mV steps, so window_margin_mv reads up to 10 mV low. The glitch charge is read on a 0.5 ns grid, and an output that follows the static transfer with a pure delay reads zero. A transition that leaves a charge q adds at most 2 * f * q to the third harmonic of a tone at f, so the 14 breakpoint crossings of a 1 MHz period stay inside the -40 dBc hd3 row of pwl8 with about 3 fC each, which is the stretch row of the module. The supply figure counts the reference currents, because in the converter they come from the same rail through the bias cell.
 
