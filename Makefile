@@ -7,7 +7,9 @@ endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := module
-TEST_CELLS := lib_test lib_features
+SHIFTER_KINDS := psf2 psfm psf np npl
+SHIFTER_CELLS := $(SHIFTER_KINDS:%=shin_%) $(SHIFTER_KINDS:%=shref_%)
+TEST_CELLS := lib_test lib_features lib_resistor
 
 .PHONY: all netlist layout test clean
 
@@ -15,7 +17,7 @@ all: netlist layout
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
-layout: $(CELLS:%=build/gds/%.gds) $(TEST_CELLS:%=build/gds/%.gds)
+layout: $(CELLS:%=build/gds/%.gds) $(SHIFTER_CELLS:%=build/gds/%.gds) $(TEST_CELLS:%=build/gds/%.gds)
 
 # xschem writes no netlist, and still exits 0, when it finds no .xschem folder in HOME,
 # so it runs with a HOME of its own and the output is checked.
@@ -32,6 +34,17 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 build/gds/%.gds: layout/%.tcl layout/lib/strip.tcl
 	mkdir -p build/gds build/mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.magic.txt 2>&1
+	test -s $@
+
+# Every shifter cell comes from one generator and the kind table
+build/gds/shin_%.gds: layout/shifters.tcl layout/lib/strip.tcl lib/kenseg/shifters.tcl
+	mkdir -p build/gds build/mag
+	SHIFTER_CELL=shin_$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/shifters.tcl < /dev/null > build/gds/shin_$*.magic.txt 2>&1
+	test -s $@
+
+build/gds/shref_%.gds: layout/shifters.tcl layout/lib/strip.tcl lib/kenseg/shifters.tcl
+	mkdir -p build/gds build/mag
+	SHIFTER_CELL=shref_$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/shifters.tcl < /dev/null > build/gds/shref_$*.magic.txt 2>&1
 	test -s $@
 
 build/gds/%.gds: layout/test/%.tcl layout/lib/strip.tcl

@@ -318,3 +318,48 @@ proc measure::read_setup {path keys} {
     }
     return $setup
 }
+
+# Shift of a follower at one input level
+proc measure::shift {vin vout level} {
+    expr {[at $vin $vout $level] - $level}
+}
+
+# Spread of one figure over several conditions
+proc measure::spread {values} {
+    if {[llength $values] < 2} {
+        fail "a spread needs at least two values, not [llength $values]"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            fail "spread of '$value'"
+        }
+    }
+    expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}
+}
+
+# Largest error of a follower output against its static transfer, where the static output lies in a band
+# The static transfer is a dc sweep of the same circuit, and only samples whose static output falls
+# between low and high count, because the segments that the follower serves work only there.
+proc measure::tracking {times vin vout static_in static_out low high} {
+    if {[llength $times] != [llength $vin] || [llength $times] != [llength $vout]} {
+        fail "tracking needs equal lengths of time, input and output"
+    }
+    set worst ""
+    foreach v $vin out $vout {
+        if {$v < [lindex $static_in 0] || $v > [lindex $static_in end]} {
+            continue
+        }
+        set expected [at $static_in $static_out $v]
+        if {$expected < $low || $expected > $high} {
+            continue
+        }
+        set error [expr {abs($out - $expected)}]
+        if {$worst eq "" || $error > $worst} {
+            set worst $error
+        }
+    }
+    if {$worst eq ""} {
+        fail "no sample of the output lies between $low and $high V"
+    }
+    return $worst
+}

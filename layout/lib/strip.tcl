@@ -29,11 +29,19 @@ namespace eval strip {
         channel_gap 0.8 \
         trunk_width 0.4 \
         trunk_pitch 0.8 \
-        trunk_length 1.0]
+        trunk_length 1.0 \
+        res_head 2.16 \
+        res_end 0.08 \
+        res_gap 0.48 \
+        res_length_min 0.51]
+
+    # Bar widths of the kit's fixed xhigh_po devices
+    variable res_widths {0.35 0.69 1.41 2.85 5.73}
 
     variable layers [dict create \
         nfet {diffusion mvndiff gate mvnfet contact mvndc tap mvpsd tap_contact mvpsc} \
-        pfet {diffusion mvpdiff gate mvpfet contact mvpdc tap mvnsd tap_contact mvnsc}]
+        pfet {diffusion mvpdiff gate mvpfet contact mvpdc tap mvnsd tap_contact mvnsc} \
+        res {tap mvpsd tap_contact mvpsc}]
 
     variable cell ""
     variable groups {}
@@ -50,7 +58,8 @@ proc strip::cell {name} {
 }
 
 # Open a guard-ring group of one device type
-#   type   nfet (p-tap ring, body on the substrate) or pfet (own nwell, n-tap ring)
+#   type   nfet (p-tap ring, body on the substrate), pfet (own nwell, n-tap
+#          ring) or res (p-tap ring around xhigh_po resistors on the substrate)
 #   tie    net of the ring, which is also the body of every device in the group
 proc strip::group {type tie} {
     variable groups
@@ -58,13 +67,13 @@ proc strip::group {type tie} {
     if {$cell eq ""} {
         error "strip::group: call strip::cell first"
     }
-    if {$type ni {nfet pfet}} {
-        error "strip::group: type must be nfet or pfet, not $type"
+    if {$type ni {nfet pfet res}} {
+        error "strip::group: type must be nfet, pfet or res, not $type"
     }
-    if {$type eq "nfet"} {
+    if {$type in {nfet res}} {
         foreach other $groups {
-            if {[dict get $other type] eq "nfet" && [dict get $other tie] ne $tie} {
-                error "strip::group: nfet groups share the substrate, so every p-tap ring must tie to [dict get $other tie], not $tie"
+            if {[dict get $other type] in {nfet res} && [dict get $other tie] ne $tie} {
+                error "strip::group: nfet and res groups share the substrate, so every p-tap ring must tie to [dict get $other tie], not $tie"
             }
         }
     }
@@ -86,6 +95,9 @@ proc strip::add {name args} {
     variable groups
     if {[llength $groups] == 0} {
         error "strip::add $name: open a group with strip::group first"
+    }
+    if {[dict get [lindex $groups end] type] eq "res"} {
+        error "strip::add $name: the open group is a res group, which takes strip::resistor only"
     }
     set options [dict merge {-dummies 1 -dummygate column -place above} $args]
     foreach key {-w -l -gates -columns} {
@@ -149,8 +161,95 @@ proc strip::add {name args} {
     if {$place eq "left" && [llength [dict get $group strips]] == 0} {
         error "strip::add $name: -place left needs a strip to its right"
     }
-    dict lappend group strips [dict create name $name width $width length $length \
+    dict lappend group strips [dict create kind strip name $name width $width length $length \
         gates $gates columns $columns dummies $dummies dummygate $dummygate place $place]
+    lset groups $index $group
+    return $name
+}
+
+# Add an xhigh_po resistor to the open res group
+#   -w         bar width in um, one of the kit's 0.35, 0.69, 1.41, 2.85, 5.73
+#   -l         length of each bar in um as the model counts it, which reaches
+#              0.08 um into each head, so the drawn body is 0.16 um shorter
+#              and -l must be at least 0.51 um for a body of 0.35 um (poly.1a)
+#   -bars      bars in series, joined in local interconnect at alternate ends
+#   -ends      nets of the two ends, the first on the bottom of the leftmost bar
+#   -dummies   dummy bars at each end, one count or {left right}, tied to
+#              the ring net at both heads
+#   -place     above starts a new row, left puts the resistor to the left of
+#              the previous one, in its row
+proc strip::resistor {name args} {
+    variable groups
+    variable res_widths
+    if {[llength $groups] == 0 || [dict get [lindex $groups end] type] ne "res"} {
+        error "strip::resistor $name: open a res group with strip::group res first"
+    }
+    set options [dict merge {-dummies 1 -place above} $args]
+    foreach key {-w -l -bars -ends} {
+        if {![dict exists $options $key]} {
+            error "strip::resistor $name: $key is missing"
+        }
+    }
+    foreach key [dict keys $options] {
+        if {$key ni {-w -l -bars -ends -dummies -place}} {
+            error "strip::resistor $name: unknown option $key"
+        }
+    }
+    set width [dict get $options -w]
+    set length [dict get $options -l]
+    set bars [dict get $options -bars]
+    set ends [dict get $options -ends]
+    set dummies [dict get $options -dummies]
+    set place [dict get $options -place]
+
+    # Check the description
+    set known 0
+    if {[string is double -strict $width]} {
+        foreach allowed $res_widths {
+            if {abs($width - $allowed) < 1e-6} {
+                set width $allowed
+                set known 1
+            }
+        }
+    }
+    if {!$known} {
+        error "strip::resistor $name: -w must be one of [join $res_widths {, }] um, not $width"
+    }
+    if {![string is double -strict $length] || $length < [rule res_length_min]} {
+        error "strip::resistor $name: -l must be at least [rule res_length_min] um"
+    }
+    if {abs($length * 200 - round($length * 200)) > 1e-6} {
+        error "strip::resistor $name: $length is off the 5 nm grid"
+    }
+    if {![string is integer -strict $bars] || $bars < 1} {
+        error "strip::resistor $name: -bars must be a positive integer"
+    }
+    if {[llength $ends] != 2 || [lindex $ends 0] eq [lindex $ends 1] || "|" in $ends} {
+        error "strip::resistor $name: -ends must be two different nets"
+    }
+    if {[llength $dummies] == 1} {
+        set dummies [list $dummies $dummies]
+    }
+    if {[llength $dummies] != 2} {
+        error "strip::resistor $name: -dummies must be one count or {left right}"
+    }
+    foreach count $dummies {
+        if {![string is integer -strict $count] || $count < 0} {
+            error "strip::resistor $name: -dummies must be counts of 0 or more"
+        }
+    }
+    if {$place ni {above left}} {
+        error "strip::resistor $name: -place must be above or left"
+    }
+
+    # Append to the open group
+    set index [expr {[llength $groups] - 1}]
+    set group [lindex $groups $index]
+    if {$place eq "left" && [llength [dict get $group strips]] == 0} {
+        error "strip::resistor $name: -place left needs a resistor to its right"
+    }
+    dict lappend group strips [dict create kind resistor name $name width $width length $length \
+        bars $bars ends $ends dummies $dummies place $place]
     lset groups $index $group
     return $name
 }
@@ -249,22 +348,74 @@ proc strip::expand {strip tie} {
     set gate_nets [unique $gate_nets]
 
     return [dict merge $strip [dict create all_gates $all_gates all_columns $all_columns \
-        column_left $column_left span $span column_nets $column_nets gate_nets $gate_nets]]
+        column_left $column_left span $span column_nets $column_nets gate_nets $gate_nets \
+        height [dict get $strip width] track_drop [rule track_top]]]
+}
+
+# Expand a resistor with its dummy bars and work out its own geometry
+# Each bar carries the net of its bottom and top head, empty where a jumper
+# joins it to its neighbour.
+proc strip::expand_resistor {resistor tie} {
+    set bars [dict get $resistor bars]
+    lassign [dict get $resistor ends] first last
+    lassign [dict get $resistor dummies] left right
+
+    # Chain the bars, turning at the top after an even bar
+    set heads {}
+    for {set index 0} {$index < $bars} {incr index} {
+        set bottom ""
+        set top ""
+        if {$index == 0} {
+            set bottom $first
+        }
+        if {$index == $bars - 1} {
+            if {$index % 2 == 0} {
+                set top $last
+            } else {
+                set bottom $last
+            }
+        }
+        lappend heads [list $bottom $top]
+    }
+    set all_heads [concat [lrepeat $left [list $tie $tie]] $heads [lrepeat $right [list $tie $tie]]]
+
+    # Size the bars and sort the end nets onto column and gate tracks
+    set width [dict get $resistor width]
+    set count [llength $all_heads]
+    set span [expr {$count * $width + ($count - 1) * [rule res_gap]}]
+    set body [expr {[dict get $resistor length] - 2 * [rule res_end]}]
+    set height [expr {2 * [rule res_head] + $body}]
+    set column_nets {}
+    if {$left + $right > 0} {
+        lappend column_nets $tie
+    }
+    lappend column_nets $first
+    set gate_nets {}
+    if {$bars % 2 == 0} {
+        lappend column_nets $last
+    } else {
+        lappend gate_nets $last
+    }
+
+    return [dict merge $resistor [dict create all_heads $all_heads span $span body $body \
+        height $height track_drop [expr {$height - [rule res_head] + [rule track_top]}] \
+        column_nets [unique $column_nets] gate_nets $gate_nets]]
 }
 
 # Place the tracks of a row
-# Column tracks run over the diffusion first and continue below it, and each
-# one stays under the top of every strip whose columns it meets. Gate tracks
+# Column tracks run over the diffusion (or a resistor's bottom heads) first
+# and continue below it, and each one stays under the top of every strip
+# whose columns it meets. Gate tracks, which also take a resistor's top end,
 # start at the gate contacts and run above the tallest strip.
 proc strip::row_tracks {row y0} {
     set limit [dict create]
     set gate_nets {}
     set highest $y0
     foreach strip $row {
-        set top [expr {$y0 + [dict get $strip width]}]
+        set top [expr {$y0 + [dict get $strip height]}]
         set highest [expr {max($highest, $top)}]
         foreach net [dict get $strip column_nets] {
-            set y [expr {$top - [rule track_top]}]
+            set y [expr {$top - [dict get $strip track_drop]}]
             if {[dict exists $limit $net]} {
                 set y [expr {min($y, [dict get $limit $net])}]
             }
@@ -414,6 +565,85 @@ proc strip::draw_strip {strip type x0 y0 track_y} {
     return $tracks
 }
 
+# Draw one resistor with its bottom heads at (x0, y0) on the tracks of its
+# row, and return the x range that each of its tracks must cover
+proc strip::draw_resistor {resistor x0 y0 track_y} {
+    set width [dict get $resistor width]
+    set head [rule res_head]
+    set pitch [expr {$width + [rule res_gap]}]
+    set metal_half [expr {[rule metal_column] / 2.0}]
+    set contact_half [expr {[rule contact] / 2.0}]
+    set via1 [rule via1]
+    set body_bottom [expr {$y0 + $head}]
+    set body_top [expr {$body_bottom + [dict get $resistor body]}]
+    set top [expr {$body_top + $head}]
+    set all_heads [dict get $resistor all_heads]
+    lassign [dict get $resistor dummies] left_dummies right_dummies
+    set last_bar [expr {[llength $all_heads] - $right_dummies - 1}]
+
+    set reach [dict create]
+
+    # Paint the bars with their heads
+    for {set index 0} {$index < [llength $all_heads]} {incr index} {
+        set left [expr {$x0 + $index * $pitch}]
+        set right [expr {$left + $width}]
+        rect xpc $left $y0 $right $body_bottom
+        rect uhrpoly $left $body_bottom $right $body_top
+        rect xpc $left $body_top $right $top
+    }
+
+    # Join the bars in series, at the top after an even bar
+    for {set index $left_dummies} {$index < $last_bar} {incr index} {
+        set right [expr {$x0 + $index * $pitch + $width}]
+        if {($index - $left_dummies) % 2 == 0} {
+            rect locali $right $body_top [expr {$right + [rule res_gap]}] $top
+        } else {
+            rect locali $right $y0 [expr {$right + [rule res_gap]}] $body_bottom
+        }
+    }
+
+    # Contact the heads that carry a net
+    # A dummy's heads are strapped together in met1 over its body, so the
+    # dummy is shorted on the ring net and needs one track only.
+    set index 0
+    foreach nets $all_heads {
+        lassign $nets bottom_net top_net
+        set centre [expr {$x0 + $index * $pitch + $width / 2.0}]
+        set dummy [expr {$index < $left_dummies || $index > $last_bar}]
+        if {$bottom_net ne ""} {
+            set y [dict get $track_y column $bottom_net]
+            set upper [expr {$dummy ? $top : $body_bottom}]
+            rect mcon [expr {$centre - $contact_half}] [expr {$y0 + 0.1}] \
+                [expr {$centre + $contact_half}] [expr {$body_bottom - 0.1}]
+            rect metal1 [expr {$centre - $metal_half}] [expr {min($y - $via1 / 2.0 - 0.03, $y0)}] \
+                [expr {$centre + $metal_half}] $upper
+            square via1 $centre $y $via1
+            dict lappend reach column,$bottom_net [expr {$centre - $metal_half}] [expr {$centre + $metal_half}]
+        }
+        if {$top_net ne ""} {
+            rect mcon [expr {$centre - $contact_half}] [expr {$body_top + 0.1}] \
+                [expr {$centre + $contact_half}] [expr {$top - 0.1}]
+            if {!$dummy} {
+                set y [dict get $track_y gate $top_net]
+                rect metal1 [expr {$centre - $metal_half}] $body_top \
+                    [expr {$centre + $metal_half}] [expr {$y + $via1 / 2.0 + 0.03}]
+                square via1 $centre $y $via1
+                dict lappend reach gate,$top_net [expr {$centre - $metal_half}] [expr {$centre + $metal_half}]
+            }
+        }
+        incr index
+    }
+
+    # Report each track with the x range it must cover
+    set tracks {}
+    dict for {key span} $reach {
+        lassign [split $key ,] side net
+        lappend tracks [list $net [dict get $track_y $side $net] \
+            [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span]]
+    }
+    return $tracks
+}
+
 # Draw a tap ring around an inner box and return the ring's own track
 proc strip::draw_ring {type x1 y1 x2 y2} {
     variable layers
@@ -494,12 +724,13 @@ proc strip::write {} {
     set y [expr {$ring_width + [rule well_margin]}]
     set strip_count 0
     set finger_count 0
+    set resistor_count 0
     set previous ""
     foreach group $groups {
         set type [dict get $group type]
         set tie [dict get $group tie]
         if {[llength [dict get $group strips]] == 0} {
-            error "strip::write: a $type group tied to $tie has no strips"
+            error "strip::write: a $type group tied to $tie is empty"
         }
 
         # Keep the nwells of two pfet groups apart
@@ -514,7 +745,11 @@ proc strip::write {} {
         set rows {}
         set widest 0.0
         foreach strip [dict get $group strips] {
-            set strip [expand $strip $tie]
+            if {[dict get $strip kind] eq "resistor"} {
+                set strip [expand_resistor $strip $tie]
+            } else {
+                set strip [expand $strip $tie]
+            }
             if {[dict get $strip place] eq "above"} {
                 lappend rows [list $strip]
             } else {
@@ -543,7 +778,12 @@ proc strip::write {} {
             set merged [dict create]
             foreach strip $row {
                 set x0 [expr {$x - [dict get $strip span]}]
-                foreach track [draw_strip $strip $type $x0 $y0 $track_y] {
+                if {[dict get $strip kind] eq "resistor"} {
+                    set drawn [draw_resistor $strip $x0 $y0 $track_y]
+                } else {
+                    set drawn [draw_strip $strip $type $x0 $y0 $track_y]
+                }
+                foreach track $drawn {
                     lassign $track net track_at left right
                     if {[dict exists $merged $net,$track_at]} {
                         lassign [lrange [dict get $merged $net,$track_at] 2 3] old_left old_right
@@ -553,13 +793,20 @@ proc strip::write {} {
                     dict set merged $net,$track_at [list $net $track_at $left $right]
                 }
                 set x [expr {$x0 - [rule beside_gap]}]
-                incr strip_count
-                set fingers [llength [lsearch -all -exact -not [dict get $strip all_gates] |]]
-                set breaks [expr {[llength [dict get $strip all_gates]] - $fingers}]
-                incr finger_count $fingers
-                puts [format "strip: %-16s %s W=%g L=%g, %d fingers with dummies, %d breaks, %.2f um wide" \
-                    [dict get $strip name] $type [dict get $strip width] [dict get $strip length] \
-                    $fingers $breaks [dict get $strip span]]
+                if {[dict get $strip kind] eq "resistor"} {
+                    incr resistor_count
+                    puts [format "strip: %-16s res W=%g L=%g, %d bars in series, %d dummy bars, %.2f um wide" \
+                        [dict get $strip name] [dict get $strip width] [dict get $strip length] \
+                        [dict get $strip bars] [tcl::mathop::+ {*}[dict get $strip dummies]] [dict get $strip span]]
+                } else {
+                    incr strip_count
+                    set fingers [llength [lsearch -all -exact -not [dict get $strip all_gates] |]]
+                    set breaks [expr {[llength [dict get $strip all_gates]] - $fingers}]
+                    incr finger_count $fingers
+                    puts [format "strip: %-16s %s W=%g L=%g, %d fingers with dummies, %d breaks, %.2f um wide" \
+                        [dict get $strip name] $type [dict get $strip width] [dict get $strip length] \
+                        $fingers $breaks [dict get $strip span]]
+                }
             }
             lappend tracks {*}[dict values $merged]
             set y [expr {$y0 + $above}]
@@ -681,8 +928,8 @@ proc strip::write {} {
     save $cell
     cd $here
     gds write build/gds/$cell.gds
-    puts [format "strip: %s has %d strips, %d fingers, %d trunks in %d channel columns, %.2f x %.2f um (%.0f um2)" \
-        $cell $strip_count $finger_count [llength $trunk_nets] [llength $column_top] \
+    puts [format "strip: %s has %d strips, %d fingers, %d resistors, %d trunks in %d channel columns, %.2f x %.2f um (%.0f um2)" \
+        $cell $strip_count $finger_count $resistor_count [llength $trunk_nets] [llength $column_top] \
         $width $height [expr {$width * $height}]]
     puts "strip: wrote build/mag/$cell.mag and build/gds/$cell.gds"
     return [list $width $height]

@@ -1,0 +1,31 @@
+# shift_dc figures
+
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] .. lib kenseg shifters.tcl]
+
+set folder [expr {[llength $argv] ? [lindex $argv 0] : ([info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ".")}]
+
+# Read the sweep of every cell
+set columns {v-sweep}
+foreach kind [kenseg::shifters::names] {
+    lappend columns v(in_$kind) v(ref_$kind) i(vsi_$kind) i(vsr_$kind)
+}
+set table [measure::read_table [file join $folder shift_dc_sweep] $columns]
+set vin [dict get $table v-sweep]
+
+# Shift of both paths at the level of each kind, and the supply of each cell
+# The input cell is read at its largest draw between 0.3 and 3.0 V, where pwl8 drives it.
+foreach kind [kenseg::shifters::names] {
+    set level [dict get [kenseg::shifters::kind $kind] level]
+    measure::figure ${kind}_shift_mv [expr {1e3 * [measure::shift $vin [dict get $table v(in_$kind)] $level]}]
+    measure::figure ${kind}_ref_mv [expr {1e3 * [measure::shift $vin [dict get $table v(ref_$kind)] $level]}]
+
+    set draw {}
+    foreach v $vin current [dict get $table i(vsi_$kind)] {
+        if {$v >= 0.3 - 1e-9 && $v <= 3.0 + 1e-9} {
+            lappend draw [expr {-1e6 * $current}]
+        }
+    }
+    measure::figure ${kind}_idd_ua [tcl::mathfunc::max {*}$draw]
+    measure::figure ${kind}_ref_idd_ua [expr {-1e6 * [measure::at $vin [dict get $table i(vsr_$kind)] $level]}]
+}
