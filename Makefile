@@ -7,7 +7,7 @@ endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := module
-SHIFTER_KINDS := psf2 psfm psf np npl
+SHIFTER_KINDS := psfz psfh psfm psf npm np npl
 SHIFTER_CELLS := $(SHIFTER_KINDS:%=shin_%) $(SHIFTER_KINDS:%=shref_%)
 TEST_CELLS := lib_test lib_features lib_resistor
 

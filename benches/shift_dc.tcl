@@ -29,3 +29,28 @@ foreach kind [kenseg::shifters::names] {
     measure::figure ${kind}_idd_ua [tcl::mathfunc::max {*}$draw]
     measure::figure ${kind}_ref_idd_ua [expr {-1e6 * [measure::at $vin [dict get $table i(vsr_$kind)] $level]}]
 }
+
+# Supply of the input cells that the pwl8 placement uses, one cell per group
+source [file join [file dirname [info script]] .. lib kenseg params.tcl]
+set study_file [file join [file dirname [info script]] .. designs pwl8 pwl8.placement]
+if {[catch {kenseg::params::read $study_file {placement}} study]} {
+    measure::fail $study
+}
+set groups [dict create]
+dict for {index entry} [dict get $study placement] {
+    dict set groups [dict get $entry group] [dict get $entry kind]
+}
+if {[dict size $groups] == 0} {
+    measure::fail "$study_file places no segment"
+}
+set total 0.0
+dict for {group kind} $groups {
+    set draw {}
+    foreach v $vin current [dict get $table i(vsi_$kind)] {
+        if {$v >= 0.3 - 1e-9 && $v <= 3.0 + 1e-9} {
+            lappend draw [expr {-1e6 * $current}]
+        }
+    }
+    set total [expr {$total + [tcl::mathfunc::max {*}$draw]}]
+}
+measure::figure input_supply_ua $total

@@ -15,6 +15,7 @@ namespace eval kenseg::command {
             {supply-max 600 number "supply row in uA"}
             {area-max 60000 number "area row in um2"}
             {samples designs/module/mod_level.samples path "module mismatch samples that size the reference DAC"}
+            {placement auto path "placement study result, auto takes designs/NAME/NAME.placement where it exists"}
             {draft no flag "write the params file with its refusals and exit 0"}
         }
         show {
@@ -182,11 +183,20 @@ proc kenseg::command::size {root arguments} {
     if {[file pathtype $samples] eq "relative"} {
         set samples [file join $root $samples]
     }
+    set placement [dict get $values placement]
+    if {$placement eq "auto"} {
+        set placement [file join $root designs $name $name.placement]
+        if {![file exists $placement]} {
+            set placement {}
+        }
+    } elseif {[file pathtype $placement] eq "relative"} {
+        set placement [file join $root $placement]
+    }
     set options [dict create name $name fn [dict get $values fn] vin [list $low $high] segments $count \
-        vdd $vdd icut $icut r [dict get $values r] samples $samples \
+        vdd $vdd icut $icut r [dict get $values r] samples $samples placement $placement \
         supply_max [dict get $values supply-max] area_max [dict get $values area-max]]
     if {[catch {kenseg::size::run $options} sizing]} {
-        if {[string match "refdac: *" $sizing]} {
+        if {[string match "refdac: *" $sizing] || [string match "placement: *" $sizing]} {
             fail "size: $sizing"
         }
         return -code error $sizing

@@ -8,11 +8,13 @@ namespace eval kenseg::shifters {
     # loads is the number of segments whose pair gates the input cell is drawn to drive, and
     # level the input at which shift_dc reads the shift.
     variable kinds [dict create \
-        psf2 {stages {{type p w 4 l 1 finger 2 fingers 2} {type p w 2 l 0.5 finger 1 fingers 8}} loads 1 level 0.469} \
-        psfm {stages {{type p w 0.5 l 1.5 finger 2 fingers 12}} loads 1 level 0.975} \
-        psf  {stages {{type p w 2 l 0.5 finger 1 fingers 16}} loads 2 level 1.650} \
+        psfz {stages {{type p w 1 l 4 finger 3 fingers 2}} loads 1 level 0.469} \
+        psfh {stages {{type p w 0.5 l 2 finger 2 fingers 12}} loads 1 level 0.806} \
+        psfm {stages {{type p w 0.5 l 1.5 finger 2 fingers 12}} loads 1 level 1.144} \
+        psf  {stages {{type p w 1 l 0.5 finger 1 fingers 16}} loads 2 level 1.481} \
+        npm  {stages {{type n w 16 l 0.5 finger 1 fingers 4} {type p w 0.5 l 1.5 finger 2 fingers 8}} loads 1 level 1.819} \
         np   {stages {{type n w 16 l 0.5 finger 1 fingers 4} {type p w 2 l 1 finger 1 fingers 16}} loads 2 level 2.325} \
-        npl  {stages {{type n w 16 l 1 finger 1 fingers 4} {type p w 2 l 1 finger 1 fingers 8}} loads 1 level 2.831}]
+        npl  {stages {{type n w 8 l 1 finger 1 fingers 4} {type p w 4 l 1 finger 1 fingers 8}} loads 1 level 2.831}]
 
     # Resistor of the reference shifter and its current from ishift
     variable resistor_bars 4

@@ -181,8 +181,10 @@ proc kenseg::size::check_row {what value limit unit worst} {
 # Margin of one placement at one condition
 # The follower sources need headroom to their bias sources, so a chain that leaves less counts as negative margin.
 # Tail current a condition needs for the target slope, and the code that gives it
-proc kenseg::size::needed_tail {chain width centre pair_beta pair_kp_nominal slope itail corner temp} {
-    set gain [chain_gain $chain $width $centre $corner $temp]
+proc kenseg::size::needed_tail {chain width centre pair_beta pair_kp_nominal slope itail corner temp {gain {}}} {
+    if {$gain eq {}} {
+        set gain [chain_gain $chain $width $centre $corner $temp]
+    }
     set beta [expr {$pair_beta * [dict get [device $corner $temp pair] kp] / $pair_kp_nominal}]
     set needed [tail_for $slope $beta $gain $corner $temp]
     set reference [expr {$itail * [ptat $temp]}]
@@ -226,6 +228,34 @@ proc kenseg::size::candidates {} {
         }
     }
     return $list
+}
+
+# Result of the placement study, checked against the segment count
+# Every segment must be placed by the study or named in one of its refusals.
+proc kenseg::size::study {path count} {
+    if {[catch {kenseg::params::read $path {placement refusals supply_ua}} study]} {
+        error "placement: $study"
+    }
+    set placement [dict get $study placement]
+    for {set index 1} {$index <= $count} {incr index} {
+        if {[dict exists $placement $index]} {
+            foreach key {kind group tap gain margins margin_mv} {
+                if {![dict exists $placement $index $key]} {
+                    error "placement: segment $index of $path has no $key"
+                }
+            }
+            continue
+        }
+        if {[lsearch -glob [dict get $study refusals] "segment $index:*"] < 0} {
+            error "placement: $path neither places nor refuses segment $index"
+        }
+    }
+    foreach index [dict keys $placement] {
+        if {![string is integer -strict $index] || $index < 1 || $index > $count} {
+            error "placement: $path places segment $index of $count"
+        }
+    }
+    return $study
 }
 
 # Progress line, kept quiet on a trial run
@@ -299,6 +329,15 @@ proc kenseg::size::run {options} {
         $function $count [expr {100 * $inherent}] [expr {100 * $inherent_input}]]
 
     set segments [list]
+    set study {}
+    if {[dict exists $options placement] && [dict get $options placement] ne {}} {
+        set study [study [dict get $options placement] $count]
+        foreach refusal [dict get $study refusals] {
+            lappend refusals "placement study, $refusal"
+        }
+        say "size: placement from [file tail [dict get $options placement]]"
+    }
+    set reference_supply 0.0
     set pair_kp_nominal [dict get [device tt 27 pair] kp]
     set worst_tail 0.0
     set worst_tail_at {}
@@ -349,12 +388,25 @@ proc kenseg::size::run {options} {
         }
         lassign $best score worst chain follower_width pair_beta margins levels
 
+        # Take the study's shifter, gain and margins where it places the segment
+        set gain {}
+        set shifter {}
+        if {$study ne {} && [dict exists $study placement $index]} {
+            set shifter [dict get $study placement $index]
+            set gain [dict get $shifter gain]
+            set chain [dict get $shifter kind]
+            set pair_beta [expr {2.0 * ($slope / ($gain * [dict get [device tt 27 pair] gm_ratio])) ** 2 / $itail}]
+            set margins [dict map {condition value} [dict get $shifter margins] {expr {$value * 1e-3}}]
+            set worst [expr {[dict get $shifter margin_mv] * 1e-3}]
+            set reference_supply [expr {$reference_supply + 1e-6 * [kenseg::shifters::supply $chain reference]}]
+        }
+
         # Trim codes, r and window checks at every condition
         set codes_at [dict create]
         set r_at [dict create]
         foreach corner $corners {
             foreach temp $temperatures {
-                lassign [needed_tail $chain $follower_width $centre $pair_beta $pair_kp_nominal $slope $itail $corner $temp] needed reference code
+                lassign [needed_tail $chain $follower_width $centre $pair_beta $pair_kp_nominal $slope $itail $corner $temp $gain] needed reference code
                 if {$code eq {}} {
                     lappend refusals [format "segment %d at %s %s C: the tail trim cannot reach the target gm (needs %.2f of nominal)" \
                         $index $corner $temp [expr {$needed / $reference}]]
@@ -372,13 +424,18 @@ proc kenseg::size::run {options} {
                 if {$refusal ne {}} {
                     lappend refusals $refusal
                 }
-                set refusal [check_margin $index $corner $temp [dict get $margins $corner,$temp]]
-                if {$refusal ne {}} {
-                    lappend refusals $refusal
+                # The study's refusals stand for the window where it was run
+                if {$study eq {}} {
+                    set refusal [check_margin $index $corner $temp [dict get $margins $corner,$temp]]
+                    if {$refusal ne {}} {
+                        lappend refusals $refusal
+                    }
                 }
             }
         }
-        incr followers [expr {2 * [llength $chain]}]
+        if {$study eq {}} {
+            incr followers [expr {2 * [llength $chain]}]
+        }
 
         set pair_width [expr {$pair_beta * $pair_length / $pair_kp_nominal}]
         set rounded [dict create]
@@ -394,8 +451,10 @@ proc kenseg::size::run {options} {
             pair [list W [format %.2f $pair_width] L $pair_length nf $pair_fingers] \
             load [list W $kenseg::size::load_width L $kenseg::size::load_length] \
             followers $chain \
-            follower [list W $follower_width L $follower_length current_ua [expr {$follower_current * 1e6}]] \
-            dac_sense [expr {[lindex $chain end] eq "psf" ? "up" : "down"}] \
+            follower [expr {$shifter ne {} ? [list group [dict get $shifter group] tap [dict get $shifter tap] gain $gain] \
+                : $study ne {} ? "refused by the placement study" \
+                : [list W $follower_width L $follower_length current_ua [expr {$follower_current * 1e6}]]}] \
+            dac_sense [expr {$study ne {} || [lindex $chain end] eq "psf" ? "up" : "down"}] \
             trim_codes $codes_at \
             r $r_at \
             margin_mv $rounded \
@@ -413,7 +472,8 @@ proc kenseg::size::run {options} {
 
     # Plan the supply at the largest trimmed tail current
     set per_segment [expr {2 * $worst_tail + 3 * $icut + 2 * max(0.0, $worst_tail / 2.0 - $icut) + $kenseg::size::reference_current}]
-    set supply [expr {$count * $per_segment + $followers * $follower_current \
+    set shifter_supply [expr {$study ne {} ? 1e-6 * [dict get $study supply_ua] + $reference_supply : $followers * $follower_current}]
+    set supply [expr {$count * $per_segment + $shifter_supply \
         + $kenseg::size::ladder_current + $kenseg::size::bias_cell_current}]
     set area [expr {$count * $kenseg::size::segment_area + $kenseg::size::fixed_area}]
     set refusal [check_row "supply current" [expr {$supply * 1e6}] [dict get $options supply_max] uA $worst_tail_at]
