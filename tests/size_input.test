@@ -45,12 +45,22 @@ test size-area-inside {area just inside its row} -body {
 
 # refusals through the command
 puts "size_input: sizing pwl8 at two area rows"
-test size-command-area {the command refuses one um2 under the planned area and names the segment of a window refusal} -body {
+test size-command-area {the command refuses one um2 under the planned area and names the segment of a square-law window refusal} -body {
     lassign [kenseg_run size -fn linear -area-max 53999 -out build/size_dev/tests] status tight
-    lassign [kenseg_run size -fn linear -area-max 54000 -out build/size_dev/tests] status_loose loose
+    lassign [kenseg_run size -fn linear -area-max 54000 -placement none -out build/size_dev/tests] status_loose loose
     list $status [string match "*planned area 54000.0 um2*exceeds*" $tight] \
         [string match "*planned area*" $loose] [regexp {refused, segment \d+ at (tt|ss|ff) -?\d+ C} $loose]
 } -result {1 1 0 1}
+
+test size-command-study {with the placement study, size refuses on the study's shifter supply and names no window} -body {
+    lassign [kenseg_run size -fn linear -out build/size_dev/tests] status text
+    list $status [string match "*refused, placement study, input shifters: *uA at ss and 125 C against 80 uA*" $text] \
+        [regexp {refused, segment \d+ at (tt|ss|ff) -?\d+ C: window} $text]
+} -result {1 1 0}
+test size-command-study-missing {a placement file that does not exist fails} -body {
+    lassign [kenseg_run size -fn linear -placement build/size_dev/no-such.placement -out build/size_dev/tests] status text
+    list $status [string match "*placement: params file*no-such.placement does not exist*" $text]
+} -result {1 1}
 
 # bad input, each with a clear message and a non-zero exit
 foreach {name arguments message} {

@@ -15,7 +15,7 @@ namespace eval kenseg::command {
             {supply-max 600 number "supply row in uA"}
             {area-max 60000 number "area row in um2"}
             {samples designs/module/mod_level.samples path "module mismatch samples that size the reference DAC"}
-            {placement auto path "placement study result, auto takes designs/NAME/NAME.placement where it exists"}
+            {placement auto path "placement study result, auto takes designs/NAME/NAME.placement where it exists, none the square-law window"}
             {draft no flag "write the params file with its refusals and exit 0"}
         }
         show {
@@ -184,7 +184,9 @@ proc kenseg::command::size {root arguments} {
         set samples [file join $root $samples]
     }
     set placement [dict get $values placement]
-    if {$placement eq "auto"} {
+    if {$placement eq "none"} {
+        set placement {}
+    } elseif {$placement eq "auto"} {
         set placement [file join $root designs $name $name.placement]
         if {![file exists $placement]} {
             set placement {}

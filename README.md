@@ -44,6 +44,7 @@ Run the tests:
 | templates/xschem | cell templates with placeholders |
 | designs/NAME | generated views of a configuration |
 | xschem | hand-drawn schematics |
+| cells | hand-written SPICE schematics of the level shifter cells |
 | layout | Magic Tcl layout generators |
 | benches | ngspice decks and xschem testbenches |
 | tools | generators of the device table and the placement study |
@@ -59,11 +60,11 @@ The converter pwl8 is not built. It has no schematic, layout or benches, so `sig
 
 The bias cell kbias is not built, and has no sign-off configuration yet.
 
-`kenseg size` is written and is described in doc/user_guide.md. `kenseg bench`, `kenseg trim` and `kenseg signoff` are not written yet, so benches run through `signoff run` or `signoff sim`. For the linear eight-segment target and the twelve-segment arctan target, `kenseg size` refuses the sizing, because the placement study (doc/placement.md) finds five of the eight segments without 50 mV of window margin at every condition. `-draft` writes the parameter dict with its refusals recorded.
+`kenseg size` is written and is described in doc/user_guide.md. `kenseg bench`, `kenseg trim` and `kenseg signoff` are not written yet, so benches run through `signoff run` or `signoff sim`. The placement study (doc/placement.md) places all eight segments of the linear target with at least 50 mV of window margin at every condition, but its input shifters draw 135 uA at ss and 125 C against their 80 uA allowance, so `kenseg size` refuses the sizing on supply. `-draft` writes the parameter dict with its refusals recorded.
 
 The CACE datasheet is not built. It will be written by `kenseg size`, and CACE will then come from PyPI into a Python virtual environment (.venv) that `.ci/run` makes.
 
-The pfet-input variant module_p, the plan's fallback for the low segments, is neither drawn nor modelled.
+The level shifter cells are drawn and signed off for DRC and LVS with the module (doc/shifters.md). They miss their tracking rows and their supply allowance.
 
 The segment module misses two of its own rows after extraction (curvature at -40 C and delay) and its glitch stretch row, and doc/module.md gives its figures.
 

@@ -61,7 +61,7 @@ The device table lib/kenseg/devices.tcl is written by `tclsh tools/devices.tcl` 
 
 ## Placement study
 
-`tclsh tools/placement.tcl` sweeps the drawn module window and the PSF and NSF transfers in ngspice at every corner and temperature, chooses a follower chain for each pwl8 segment and writes doc/placement.md. It reads the trimmed tail codes from designs/pwl8/pwl8.params, so you run size first. It takes about half a minute. Note that the swept window, which follows the mod_dc window row, is narrower than the square-law window that size uses, and doc/placement.md decides where the two disagree.
+`tclsh tools/placement.tcl` sweeps the extracted module window and the extracted level shifter cells in ngspice at every corner and temperature, places every pwl8 segment on a shifter kind, shares an input cell between neighbours where one kind places both, and writes designs/pwl8/pwl8.placement and doc/placement.md. Give it a configuration name (`tclsh tools/placement.tcl atan12`) to place another sizing, which writes only its .placement file. It reads the trimmed tail codes from the configuration's params file and the netlists from build/extracted, so you run size with -draft, `make all` and `signoff extract` first. It takes about four minutes, and `-reuse` reads the last run's sweeps again. Size reads designs/NAME/NAME.placement where it exists (or the file given by -placement), takes each segment's shifter kind, tap and input-path gain from it, and turns the study's refusals into its own.
 
 ## Prediction
 
