@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests benchrun.tcl]
 source [file join $root benches measure.tcl]
 source [file join $root lib kenseg shifters.tcl]
+source [file join $root lib kenseg params.tcl]
 
 # measure::fail ends the process, which would end the whole run, so it raises an error here instead.
 proc measure::fail {message} {
@@ -102,6 +103,16 @@ test shift-dc-known {every kind's shift, reference shift and supply} -body {
             puts "  $kind: $figures"
             set held 0
         }
+    }
+
+    # The placement's groups each draw 12 uA in this sweep
+    set groups [dict create]
+    dict for {index entry} [dict get [kenseg::params::read [file join $::root designs pwl8 pwl8.placement]] placement] {
+        dict set groups [dict get $entry group] 1
+    }
+    if {abs([dict get $figures input_supply_ua] - 12.0 * [dict size $groups]) > 1e-6} {
+        puts "  input_supply_ua [dict get $figures input_supply_ua] for [dict size $groups] groups"
+        set held 0
     }
     set held
 } -result 1
@@ -210,3 +221,21 @@ test shift-hand {shref_psf against Vsg of one finger plus I * R} -body {
         [expr {1e3 * $vsg}] [expr {1e3 * $drop}] [expr {1e3 * $hand}]]
     expr {abs($cell - $hand) < 0.01 && $drop > 0.1}
 } -result 1
+
+# tracking error against a second simulation
+# A first-order follower of time constant tau lags a ramp of slope s by s * tau once it has settled,
+# so at 84.8 V/us and 0.5 ns every kind must read 42.4 mV, and 84.8 mV at 1 ns.
+puts "shift: tracking error of a first-order follower"
+foreach {tau expected} {0.5n 42.4 1n 84.8} {
+    test shift-tran-lag-$tau "a lag of $tau reads slope times tau" -body {
+        set figures [benchrun::run shift_tran shifters_ideal [list fx_tau $tau] shift_tran.tcl]
+        set held 1
+        foreach kind [kenseg::shifters::names] {
+            if {abs([dict get $figures ${kind}_track_mv] - $expected) > 0.02 * $expected} {
+                puts "  $kind: [dict get $figures ${kind}_track_mv] mV"
+                set held 0
+            }
+        }
+        set held
+    } -result 1
+}
