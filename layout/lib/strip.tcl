@@ -555,7 +555,11 @@ proc strip::draw_strip {strip type x0 y0 track_y} {
         incr index
     }
 
-    # Report each track with the x range it must cover
+    return [track_spans $reach $track_y]
+}
+
+# Turn the reach of every net into its track and the x range that it must cover
+proc strip::track_spans {reach track_y} {
     set tracks {}
     dict for {key span} $reach {
         lassign [split $key ,] side net
@@ -634,14 +638,7 @@ proc strip::draw_resistor {resistor x0 y0 track_y} {
         incr index
     }
 
-    # Report each track with the x range it must cover
-    set tracks {}
-    dict for {key span} $reach {
-        lassign [split $key ,] side net
-        lappend tracks [list $net [dict get $track_y $side $net] \
-            [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span]]
-    }
-    return $tracks
+    return [track_spans $reach $track_y]
 }
 
 # Draw a tap ring around an inner box and return the ring's own track
