@@ -99,17 +99,7 @@ proc strip::add {name args} {
     if {[dict get [lindex $groups end] type] eq "res"} {
         error "strip::add $name: the open group is a res group, which takes strip::resistor only"
     }
-    set options [dict merge {-dummies 1 -dummygate column -place above} $args]
-    foreach key {-w -l -gates -columns} {
-        if {![dict exists $options $key]} {
-            error "strip::add $name: $key is missing"
-        }
-    }
-    foreach key [dict keys $options] {
-        if {$key ni {-w -l -gates -columns -dummies -dummygate -place}} {
-            error "strip::add $name: unknown option $key"
-        }
-    }
+    set options [options add $name $args {-w -l -gates -columns} {-dummies 1 -dummygate column -place above}]
     set width [dict get $options -w]
     set length [dict get $options -l]
     set gates [dict get $options -gates]
@@ -155,14 +145,35 @@ proc strip::add {name args} {
         error "strip::add $name: -place must be above or left"
     }
 
-    # Append to the open group
+    return [append_to_group add strip $name $place [dict create kind strip name $name width $width \
+        length $length gates $gates columns $columns dummies $dummies dummygate $dummygate place $place]]
+}
+
+# Merge options over their defaults, failing on a missing or unknown one
+proc strip::options {command name given required defaults} {
+    set options [dict merge $defaults $given]
+    foreach key $required {
+        if {![dict exists $options $key]} {
+            error "strip::$command $name: $key is missing"
+        }
+    }
+    foreach key [dict keys $options] {
+        if {$key ni [concat $required [dict keys $defaults]]} {
+            error "strip::$command $name: unknown option $key"
+        }
+    }
+    return $options
+}
+
+# Append an entry to the open group
+proc strip::append_to_group {command what name place entry} {
+    variable groups
     set index [expr {[llength $groups] - 1}]
     set group [lindex $groups $index]
     if {$place eq "left" && [llength [dict get $group strips]] == 0} {
-        error "strip::add $name: -place left needs a strip to its right"
+        error "strip::$command $name: -place left needs a $what to its right"
     }
-    dict lappend group strips [dict create kind strip name $name width $width length $length \
-        gates $gates columns $columns dummies $dummies dummygate $dummygate place $place]
+    dict lappend group strips $entry
     lset groups $index $group
     return $name
 }
@@ -184,17 +195,7 @@ proc strip::resistor {name args} {
     if {[llength $groups] == 0 || [dict get [lindex $groups end] type] ne "res"} {
         error "strip::resistor $name: open a res group with strip::group res first"
     }
-    set options [dict merge {-dummies 1 -place above} $args]
-    foreach key {-w -l -bars -ends} {
-        if {![dict exists $options $key]} {
-            error "strip::resistor $name: $key is missing"
-        }
-    }
-    foreach key [dict keys $options] {
-        if {$key ni {-w -l -bars -ends -dummies -place}} {
-            error "strip::resistor $name: unknown option $key"
-        }
-    }
+    set options [options resistor $name $args {-w -l -bars -ends} {-dummies 1 -place above}]
     set width [dict get $options -w]
     set length [dict get $options -l]
     set bars [dict get $options -bars]
@@ -242,16 +243,8 @@ proc strip::resistor {name args} {
         error "strip::resistor $name: -place must be above or left"
     }
 
-    # Append to the open group
-    set index [expr {[llength $groups] - 1}]
-    set group [lindex $groups $index]
-    if {$place eq "left" && [llength [dict get $group strips]] == 0} {
-        error "strip::resistor $name: -place left needs a resistor to its right"
-    }
-    dict lappend group strips [dict create kind resistor name $name width $width length $length \
-        bars $bars ends $ends dummies $dummies place $place]
-    lset groups $index $group
-    return $name
+    return [append_to_group resistor resistor $name $place [dict create kind resistor name $name \
+        width $width length $length bars $bars ends $ends dummies $dummies place $place]]
 }
 
 # Make a net a port of the cell, labelled on its met3 trunk
