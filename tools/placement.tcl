@@ -368,6 +368,7 @@ foreach segment $segments {
         lappend placement_rows [format "| %d | %.3f V | | | | | | refused | |" $index [dict get $segment centre]]
     }
 }
+set module_p [expr {[llength [dict get $choice unplaced]] ? "The pfet-input module_p was not part of this study, and it is the remaining lever for the refused segments." : "Every segment is placed on the nfet-input module, so the pfet-input module_p is not needed and is not drawn."}]
 set summary [expr {[llength $refusals] ? "The study refuses the following, and these refusals stand in the pending list.\n\n[join [lmap refusal $refusals {string cat {- } $refusal}] \n]" : "Every segment is placed, and the input shifters stay within the 80 uA allowance."}]
 
 set text "# Segment placement
@@ -412,7 +413,7 @@ Runs of neighbouring segments share one input cell of a kind that places all of 
 |---|---|---|---|---|---|---|---|---|
 [join $placement_rows \n]
 
-The input shifters draw [format %.1f $supply] uA at ss and 125 C against the 80 uA allowance.
+The input shifters draw [format %.1f $supply] uA at ss and 125 C against the 80 uA allowance. $module_p
 
 $summary
 "

@@ -62,7 +62,7 @@ Runs of neighbouring segments share one input cell of a kind that places all of 
 | 7 | 2.494 V | nfet | np | 6 | 2.265 V | 63.7 mV | ss,125, upper end | 5.6 mV |
 | 8 | 2.831 V | nfet | npl | 7 | 2.592 V | 55.9 mV | ss,125, upper end | 7.2 mV |
 
-The input shifters draw 135.0 uA at ss and 125 C against the 80 uA allowance.
+The input shifters draw 135.0 uA at ss and 125 C against the 80 uA allowance. Every segment is placed on the nfet-input module, so the pfet-input module_p is not needed and is not drawn.
 
 The study refuses the following, and these refusals stand in the pending list.
 
