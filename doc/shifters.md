@@ -61,6 +61,10 @@ These figures come from `signoff sim signoff/module.toml shift_dc shift_tran` on
 
 Every shift lies inside the band that the placement assumed. The input cells of the placement draw 131.7 to 137.2 uA together, against the 80 uA allowance, and every tracking row is missed. The supply column is the study's reading at ss and 125 C. The input cells measure 870 to 1,950 um2 and the reference cells 1,200 to 2,200 um2.
 
+## Matching
+
+Over 40 seeds at tt (`signoff sim signoff/module.toml shift_dc --corner tt --samples 40`), the difference between the reference shift and the input shift of one kind, which is the input-referred offset that the pair of cells adds to a segment, has a sigma of 27 mV (np), 28 mV (npl), 36 mV (psf), 40 mV (psfm), 61 mV (psfh), 62 mV (npm) and 66 mV (psfz). The reference cells give 26 to 55 mV of it, and the input cells 5.5 mV (np) to 39 mV (psfz). The followers in moderate inversion turn the current mismatch of the W/L 1/2 bias units into a shift, and the reference cell's single replica finger and its ishift mirrors add their own. This is several times the 13 mV offset budget, so longer bias units and larger replicas are needed before the reference DAC range can be sized for a whole segment.
+
 ## Tracking and supply
 
 A follower can pull the load one way only with its bias current, and for the rest of the swing its lag is about the load capacitance times the slope over its gm. Each extracted module presents about 25 to 32 fF on `vinp` at a fixed operating point, and more during a transition. In weak inversion a PSF at 8 uA gives about 45 mV of lag into one such load, and a PSF in moderate inversion, which the low segments need for their small drift, gives about 135 mV at 24 uA. The nwell of every PSF is tied to its output, so its capacitance to the substrate adds to the load, and the extracted cells lag 1.5 to 2.5 times more than their schematics.
