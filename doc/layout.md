@@ -23,8 +23,9 @@ The script calls these procedures:
 | procedure | arguments | what it does |
 |---|---|---|
 | `strip::cell` | NAME | starts a new cell and forgets any earlier description |
-| `strip::group` | TYPE TIE | opens a group of `nfet` or `pfet` devices whose ring, and the body of every device in it, is on net TIE |
-| `strip::add` | NAME -w W -l L -gates NETS -columns NETS ?-dummies N? ?-dummygate MODE? ?-place WHERE? | adds a strip to the open group |
+| `strip::group` | TYPE TIE | opens a group of `nfet` or `pfet` devices, or of `res` resistors, whose ring, and the body of every device in it, is on net TIE |
+| `strip::add` | NAME -w W -l L -gates NETS -columns NETS ?-dummies N? ?-dummygate MODE? ?-place WHERE? | adds a strip to the open nfet or pfet group |
+| `strip::resistor` | NAME -w W -l L -bars N -ends {A B} ?-dummies N? ?-place WHERE? | adds a res_xhigh_po resistor to the open res group |
 | `strip::port` | NET INDEX ?-direction DIR? ?-use USE? | labels NET on its trunk and makes it port INDEX |
 | `strip::write` | | places and paints the cell, writes both views and returns the cell's width and height in um |
 
@@ -41,6 +42,8 @@ The options of `strip::add` and `strip::port` are:
 | -place | `above` starts a new row, `left` places the strip left of the previous one in its row | above |
 | -direction | input, output or inout | inout |
 | -use | signal, power or ground | signal |
+
+A resistor is N vertical bars of the kit's res_xhigh_po, each with its 2.16 um contact heads, joined in series by local interconnect at alternate ends, so its length is N times -l. -w must be one of the kit's widths (0.35, 0.69, 1.41, 2.85 or 5.73 um), and -l is each bar's length as the model counts it, at least 0.51 um, because Magic's extraction adds 0.16 um to the drawn body. Its two ends come out on the nets of -ends through the row's tracks, as strip columns do. A res group is a p-tap ring on the substrate, so its TIE must be the nfet groups' net. The default dummy bar at each end is strapped to the ring net, so LVS drops it. The schematic lists one resistor per bar (for example `XR1 a r1 vss sky130_fd_pr__res_xhigh_po_0p35 L=8.75`), and the series bars are merged for the comparison.
 
 Give the ports the index they have in the schematic's `.subckt` line. Every net is labelled in the top cell, ports on their trunk and other nets on their trunk or track, so a bench can probe any of them.
 
@@ -100,7 +103,7 @@ Magic extracts every finger as a device of its own with w equal to the finger wi
 
 The extracted netlist has the schematic's port order and net names. It lists one line per finger, dummies included, with ad, as, pd and ps, and the wiring capacitance as Cw elements.
 
-The library's own test cells are layout/test/lib_test.tcl and layout/test/lib_features.tcl, each with a schematic of the same name ending in .spice. `make layout` builds both, and `signoff run signoff/strip.toml` checks them with DRC, LVS and extraction, holds their areas, and runs benches/strip_mirror.sp on the extracted lib_test, whose two mirrors must copy 10 uA within 2%. CI runs it on every landing.
+The library's own test cells are layout/test/lib_test.tcl, layout/test/lib_features.tcl and layout/test/lib_resistor.tcl, each with a schematic of the same name ending in .spice. `make layout` builds them, and `signoff run signoff/strip.toml` checks them with DRC, LVS and extraction, holds their areas, and runs benches/strip_mirror.sp on the extracted lib_test, whose two mirrors must copy 10 uA within 2%. CI runs it on every landing.
 
 ## Dummies
 
