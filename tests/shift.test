@@ -239,3 +239,18 @@ foreach {tau expected} {0.5n 42.4 1n 84.8} {
         set held
     } -result 1
 }
+
+# largest draw where pwl8 drives the cell
+puts "shift: largest draw between 0.3 and 3.0 V"
+test shift-draw-first {the largest draw first in the range} -body {
+    kenseg::shifters::largest_draw {0.2 0.3 1.0 3.0 3.1} {99 14 12 11 98}
+} -result 14
+test shift-draw-last {the largest draw last in the range} -body {
+    kenseg::shifters::largest_draw {0.2 0.3 1.0 3.0 3.1} {99 11 12 14 98}
+} -result 14
+test shift-draw-outside {a sweep with no point between 0.3 and 3.0 V fails} -body {
+    kenseg::shifters::largest_draw {0.1 3.2} {10 10}
+} -returnCodes error -match glob -result {*no supply value*}
+test shift-draw-uneven {unequal lengths fail} -body {
+    kenseg::shifters::largest_draw {0.5 1.0} {10}
+} -returnCodes error -match glob -result {*2 inputs for 1*}

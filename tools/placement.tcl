@@ -179,12 +179,7 @@ foreach corner $corners {
 set kind_table [dict create]
 foreach kind $kinds {
     set sweep [dict get $sweeps ss,125 $kind]
-    set draw 0.0
-    foreach v [dict get $sweep vin] current [dict get $sweep supply] {
-        if {$v >= 0.3 - 1e-9 && $v <= 3.0 + 1e-9} {
-            set draw [expr {max($draw, $current)}]
-        }
-    }
+    set draw [kenseg::shifters::largest_draw [dict get $sweep vin] [dict get $sweep supply]]
     dict set kind_table $kind [dict create loads [dict get [kenseg::shifters::kind $kind] loads] supply $draw]
 }
 

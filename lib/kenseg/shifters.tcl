@@ -70,3 +70,20 @@ proc kenseg::shifters::supply {name side} {
     }
     return $total
 }
+
+# Largest draw of an input cell where pwl8 drives it, from 0.3 to 3.0 V
+proc kenseg::shifters::largest_draw {vin draw} {
+    if {[llength $vin] != [llength $draw]} {
+        error "shifters: [llength $vin] inputs for [llength $draw] supply values"
+    }
+    set largest {}
+    foreach v $vin current $draw {
+        if {$v >= 0.3 - 1e-9 && $v <= 3.0 + 1e-9 && ($largest eq {} || $current > $largest)} {
+            set largest $current
+        }
+    }
+    if {$largest eq {}} {
+        error "shifters: no supply value between 0.3 and 3.0 V"
+    }
+    return $largest
+}
