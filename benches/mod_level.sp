@@ -1,7 +1,9 @@
 * mod_level segment module levels and clamps
 * Defaults for a run by hand; signoff sets vdd, the models and the temperature.
 .param vdd=3.3
-.param vref=2.45 vmid=1.65 inom=2.5u icut=2u gmtarget=11.85u
+.param vref=2.45 vmid=1.65
+* The tail reference inom, icut and gmtarget come from designs/pwl8/pwl8.bench.spice, which
+* the configuration includes, so include that file for a run by hand.
 .csparam vref_nom={vref}
 .csparam icut_nom={icut}
 .csparam gm_target={gmtarget}

@@ -1,7 +1,9 @@
 * mod_tran segment module transition delay and glitch
 * Defaults for a run by hand; signoff sets vdd, the models and the temperature.
 .param vdd=3.3
-.param vref=2.45 vmid=1.65 inom=2.5u icut=2u
+.param vref=2.45 vmid=1.65
+* The tail reference inom, icut and gmtarget come from designs/pwl8/pwl8.bench.spice, which
+* the configuration includes, so include that file for a run by hand.
 * The input crosses the segment at the steepest slope of a 0.3 to 3.0 V sine at 10 MHz,
 * 2*pi*10 MHz*1.35 V = 84.8 V/us, from 0.5 V below vrefp to 0.5 V above and back.
 .param slope=84.8e6 span=0.5 hold=10n

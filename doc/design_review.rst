@@ -3,7 +3,7 @@ Design review
 
 The converter is built from eight clipped transconductor segments with trim DACs in place of floating gates, a reference ladder fed from the bias cell, and a PTAT-corrected bias cell. Its plan was reviewed against the specification before design work started. Every finding R1 to R13 came with a worked failing case, and the plan was changed to fix it without easing any limit. Cases C1 to C3 came from a second reading of the plan and the specification, without simulation. Findings S1 to S5 came from a review of the plan as revised after the first module was signed off. C2 has since been checked with a mismatch run of the module schematic, which confirmed it. C1 and C3 concern parts that are not built yet and have not been simulated.
 
-Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Amplifier (Thomsen and Brooke). A module sign-off row covers its finding only while ``signoff run signoff/module.toml`` passes it, and the last line of that run is the record. The severities of C1 to C3 were set from the numbers of each case.
+Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Amplifier (Thomsen and Brooke). A module sign-off row covers its finding only while ``signoff run signoff/module.toml`` passes it, and the last line of that run is the record. Module figures below come from that run with the 2.6 uA tail reference of the parameter dict, on the layout of commit d5c491f, unless another run is named. The severities of C1 to C3 were set from the numbers of each case.
 
 .. list-table::
    :header-rows: 1
@@ -18,12 +18,12 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
      - high
      - Every drain node had a pfet diode and an nfet diode in series across 3.3 V. Each node then carries 17 to 35 uA of standing current, the output never clips, and the block draws 720 to 990 uA.
      - The pair gets pfet diode loads as in Fig. 4 (Section II-C). Copies of I1 and I2 feed two clipping nodes, X and Y, with exactly one mirrored diode each, and a replica-biased clamp takes the other direction.
-     - Module sign-off rows clamp_leak, level_spread and module_current, all met after extraction at the 9 conditions (clamp current at most 0.05 nA, level spread at most 1.75%, supply at the trimmed tail at most 46.0 uA).
+     - Module sign-off rows clamp_leak, level_spread and module_current, all met after extraction at the 9 conditions (clamp current at most 0.039 nA, level spread at most 1.69%, supply at the trimmed tail at most 46.6 uA).
    * - R2
      - high
      - After trim the pair curvature is 0.26% of swing at r = 3, against 0.10% in the error budget. At ff and -40 C the trim lowers Itail to about 0.77 of nominal, r falls to 2.3 and the curvature reaches 0.57%.
      - r is held at 3 or more at the trimmed code at every condition (see R9), and the design point moves to r = 5 with Icut at 2 uA and Itail at 10 uA. The extracted module decides the curvature.
-     - Module sign-off rows curvature and gm_range_low and gm_range_high. gm_range is met. Curvature is missed at -40 C only (worst 0.170% at ff, -40 C, where r is near 3) and stands in signoff/pending. The size refusal test comes with ``kenseg size``.
+     - Module sign-off rows curvature and gm_range_low and gm_range_high. gm_range is met. Curvature is missed at -40 C only (worst 0.163% at ff, -40 C, where r is near 3) and stands in signoff/pending. tests/size_input.test holds the size refusals just past and just inside r = 3.
    * - R3
      - medium
      - A ladder from vdd to vss moves its top tap by 142 mV at 3.135 V. That is more than twice the reference DAC range, and about 3% of error after a trim at 3.3 V.
@@ -47,7 +47,7 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
    * - R7
      - medium
      - Minimum-area followers, sources and mirrors give about 22.5 mV of input-referred offset (sigma) per segment. All eight segments then trim inside plus and minus 60 mV with a probability of only 0.94, under the 0.95 of the Monte Carlo row.
-     - The offset budget is 13 mV sigma per segment, which takes about three times the minimum gate area in the followers, the Itail/2 sinks and the output mirrors. The area budget grows to 54,000 um2.
+     - The offset budget is 13 mV sigma per segment, which takes about three times the minimum gate area in the followers, the Itail/2 sinks and the output mirrors. The area budget grew to 54,000 um2. ``kenseg size`` now sums the drawn cells and the allowances of the parts not yet drawn to 88,345 um2 for pwl8 and refuses the sizing on it (signoff/pending).
      - Module sign-off row offset over 40 extracted seeds at tt, met at 10.3 mV for the module without followers and DACs, after the loads, copies, x mirror and Icut sources were lengthened (20.2 mV before). The followers and DAC switches come with the shifters and DACs, and pwl8 brings the code_headroom and mc_yield rows.
    * - R8
      - high
@@ -58,12 +58,12 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
      - high
      - The R2 fix asked for r of at least 3 at every tail code. At code 0 the design point gives r = 2.93 at tt and 27 C, so size would refuse it, and with a PTAT Itail r falls to about 2 at -40 C.
      - The rule and the curvature row apply at the code that the trim reaches at each condition and 8 codes either side, never at codes it cannot reach. The design point moves to r = 5 at the middle code.
-     - Module sign-off row curvature, which runs at the target-gm tail setting and 8 steps either side and is still missed (see R2). The refusal test just past and just inside r = 3 comes with ``kenseg size``.
+     - Module sign-off row curvature, which runs at the target-gm tail setting and 8 steps either side and is still missed (see R2). tests/size_input.test holds the refusal just past and just inside r = 3.
    * - R10
      - high
      - The 46 uA module row and the 506 uA supply budget left out the followers and the Y diode with its output mirror, which carry Itail/2 - Icut twice in a segment saturated high. At 3.3 V input every segment is saturated high and the block draws about 588 uA.
      - The supply is counted state by state at ss, 125 C and 3.3 V input, which gives 552 uA. The module row was set at 60 uA from its worst state, and S1 tightens it to 50 uA at the trimmed tail.
-     - Module sign-off row module_current, met at 46.0 uA or less at the trimmed tail. The pwl8 supply_current row is pending.
+     - Module sign-off row module_current, met at 46.6 uA or less at the trimmed tail. The pwl8 supply_current row is pending.
    * - R11
      - medium
      - The clamp_leak row read the clamps in the active state, where the Y clamp conducts by design (2 uA at balance). The Y clamp was never read where its own diode conducts.
@@ -98,7 +98,7 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
      - high
      - With gm trimmed by the tail, r follows 1/beta, so r at ss and 125 C is about 2.8 times r at ff and -40 C. Holding r at 3 at ff and -40 C puts Itail near 19 uA at ss and 125 C, where a module with 1:1 copies draws at least 3 * Itail + Icut, about 60 uA, and eight of them take the block to 615 uA. The pair overdrive there narrows the window to about 0.5 V.
      - The copies into the clipping nodes run at half the pair currents, with the sinks, the Icut sources of x and y and the output mirrors scaled to match, so the module draws about 2 * Itail + Icut. The module_current row is read at the trimmed tail and held to 50 uA. The pair size is chosen by a sweep of the extracted module at every condition.
-     - Module sign-off rows module_current (met, 46.0 uA or less), window (met, 278 mV or more) and curvature (missed at -40 C, pending), and the pair width sweep of the module guide, where only 2.7/4 meets both supply and window.
+     - Module sign-off rows module_current (met, 46.6 uA or less), window (met, 127 mV or more) and curvature (missed at -40 C, 0.163% at worst, pending), and the pair width sweep of the module guide on commit 34999d7, where only 2.7/4 meets both supply and window.
    * - S2
      - high
      - ngspice drops the temperature coefficient of res_xhigh_po, so an Icut set with it reads flat in sign-off but rises about 17% from 27 to 85 C in silicon, about 8.5% of swing against the 2% tempco row.
@@ -108,7 +108,7 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
      - high
      - A peak-departure glitch row of 0.16 uA at the 1 MHz slope was out of reach, because a clipping diode that turns on from the 20 nA of its clamp leaves about 0.4 uA after the best delay is removed, and a peak is not a harmonic amplitude.
      - The glitch row holds the charge of the departure per transition to 3 fC, from the hd3 row (14 crossings a period, at most 2 * f * q each), as a stretch row. The delay row stays the gate.
-     - Module mod_tran glitch_fc, a stretch row missed at every condition (96 to 177 fC), held against the hand calculation of a triangular glitch in the mod_tran tests. The delay row is missed and pending. The pwl8 hd3 bench is not built.
+     - Module mod_tran glitch_fc, a stretch row missed at every condition (106 to 222 fC), held against the hand calculation of a triangular glitch in the mod_tran tests. The delay row is missed (25.3 to 33.6 ns) and pending. The pwl8 hd3 bench is not built.
    * - S4
      - medium
      - An 8-bit binary reference DAC has a mid-scale carry with a sigma of 16 unit sigmas. Units that fit give about 10% sigma, non-monotonic codes in a quarter of the DACs and steps near 10 mV, which a nominal run would not see.

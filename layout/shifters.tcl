@@ -11,7 +11,7 @@ set stages [dict get [kenseg::shifters::kind $kind] stages]
 set reference [expr {$side eq "shref"}]
 set input_net [expr {$reference ? "vtap" : "vin"}]
 set output_net [expr {$reference ? "vsh" : "vinp"}]
-set bias_l 2
+set bias_l $kenseg::shifters::bias_length
 set side_name [expr {$reference ? "reference" : "input"}]
 
 # Alternate a rail and a drain over the fingers of a strip
@@ -21,6 +21,13 @@ proc columns {rail drain fingers} {
         lappend result [expr {$finger % 2 ? $drain : $rail}]
     }
     return $result
+}
+
+# Add a bias strip of one unit per uA that it carries
+proc bias_strip {name current gate rail drain args} {
+    lassign [kenseg::shifters::bias $current] units width
+    strip::add $name -w $width -l $::bias_l -gates [lrepeat $units $gate] \
+        -columns [columns $rail $drain $units] {*}$args
 }
 
 # Name the output of every stage
@@ -34,22 +41,22 @@ strip::cell $cell
 
 # Place the nfet bias: icut diode and pfet bias feed
 strip::group nfet vss
-strip::add icut_diode -w 1 -l $bias_l -gates {icut icut} -columns {vss icut vss}
-strip::add pfet_feed -w 1 -l $bias_l -gates {icut} -columns {vss pb} -place left
+bias_strip icut_diode $kenseg::shifters::icut_ua icut vss icut
+bias_strip pfet_feed 1 icut vss pb -place left
 
 # Place the sinks of every stage
 foreach stage $stages out $outputs {
     if {[dict get $stage type] eq "n"} {
-        set units [expr {int(round([kenseg::shifters::stage_current $stage $side_name]))}]
-        strip::add sink_$out -w 1 -l $bias_l -gates [lrepeat $units icut] -columns [columns vss $out $units]
+        bias_strip sink_$out [kenseg::shifters::stage_current $stage $side_name] icut vss $out
     }
 }
 
 # Place the ishift branch of the reference shifter
 if {$reference} {
-    strip::add ishift_diode -w 1 -l $bias_l -gates {ishift} -columns {vss ishift}
-    strip::add ishift_sink -w 1 -l $bias_l -gates {ishift} -columns {vss vsh} -place left
-    strip::add ishift_feed -w 1 -l $bias_l -gates {ishift} -columns {vss pr} -place left
+    set ishift $kenseg::shifters::ishift_ua
+    bias_strip ishift_diode $ishift ishift vss ishift
+    bias_strip ishift_sink $ishift ishift vss vsh -place left
+    bias_strip ishift_feed $ishift ishift vss pr -place left
 }
 
 # Place the nfet followers
@@ -66,25 +73,25 @@ foreach stage $stages out $outputs {
 # Place the pfet bias diode and the stage sources
 # A long source is split over rows of at most 12 fingers.
 strip::group pfet vdd
-strip::add pfet_diode -w 1 -l $bias_l -gates {pb} -columns {vdd pb}
+bias_strip pfet_diode 1 pb vdd pb
 set place left
 foreach stage $stages out $outputs {
     if {[dict get $stage type] ne "p"} {
         continue
     }
-    set units [expr {int(round([kenseg::shifters::stage_current $stage $side_name]))}]
+    lassign [kenseg::shifters::bias [kenseg::shifters::stage_current $stage $side_name]] units width
     set row 0
     while {$units > 0} {
         set here [expr {min($units, 12)}]
-        strip::add source_${out}_[incr row] -w 1 -l $bias_l -gates [lrepeat $here pb] \
+        strip::add source_${out}_[incr row] -w $width -l $bias_l -gates [lrepeat $here pb] \
             -columns [columns vdd $out $here] -place $place
         set units [expr {$units - $here}]
         set place above
     }
 }
 if {$reference} {
-    strip::add ishift_diode_p -w 1 -l $bias_l -gates {pr} -columns {vdd pr}
-    strip::add ishift_source -w 1 -l $bias_l -gates {pr} -columns {vdd vrefp} -place left
+    bias_strip ishift_diode_p $ishift pr vdd pr
+    bias_strip ishift_source $ishift pr vdd vrefp -place left
 }
 
 # Place each pfet follower in a well of its own, tied to its source
@@ -107,13 +114,8 @@ if {$reference} {
 }
 
 # Make the ports in the order of the schematic
-if {$reference} {
-    set port_list {vtap input vrefp output icut input ishift input vdd power vss ground}
-} else {
-    set port_list {vin input vinp output icut input vdd power vss ground}
-}
 set index 0
-foreach {net kind_of_port} $port_list {
+foreach {net kind_of_port} [kenseg::shifters::ports $side_name] {
     incr index
     switch $kind_of_port {
         power {strip::port $net $index -use power}

@@ -148,7 +148,20 @@ test measure-glitch-delay-found {a pure lag of 20 is removed and leaves no charg
     lassign [measure::glitch $times $vin $iout $staticX $staticX 0 100 40] charge delay
     list [expr {$charge < 1e-6}] [expr {abs($delay - 20) < 1e-3}]
 } -result {1 1}
+test measure-glitch-delay-between {a lag of 20.3 is found between the grid delays of 20 and 21} -body {
+    # a delay error of e leaves a charge of 10 e, so the grid gives 3.0 at 20 and 7.0 at 21
+    lassign [lagged_ramp 20.3] times vin iout
+    lassign [measure::glitch $times $vin $iout $staticX $staticX 0 100 40] charge delay
+    list [expr {$charge < 0.01}] [expr {abs($delay - 20.3) < 1e-3}]
+} -result {1 1}
 test measure-glitch-delay-past-search {a lag past the end of the search fails} -body {
     lassign [lagged_ramp 20] times vin iout
     measure::glitch $times $vin $iout $staticX $staticX 0 100 10
 } -returnCodes error -match glob -result {*end of the search*}
+
+# departure from a descending static sweep
+puts "measure: departure from the static transfer"
+test measure-departure-below {an input below the lowest static point takes the static output there} -body {
+    # inputs of -1 and -2 clamp to 0, the lowest static point, whose output of 0 the output holds
+    measure::departure {0 1 2 3 4} {2 1 0 -1 -2} {4 2 0 0 0} {4 3 2 1 0} {8 6 4 2 0} 0 4 0
+} -result 0.0

@@ -51,6 +51,10 @@ test placement-choose-edge {a margin just under 50 mV does not place, one just o
     set result [kenseg::placement::choose {1 2} {1 {k 0.0499} 2 {k 0.0501}} {k {loads 1 supply 5}}]
     list [dict get $result groups] [dict get $result unplaced]
 } -result {{{k 2}} 1}
+test placement-choose-at-limit {a margin of exactly 50 mV places} -body {
+    set result [kenseg::placement::choose {1} {1 {k 0.050}} {k {loads 1 supply 5}}]
+    list [dict get $result groups] [dict get $result unplaced]
+} -result {{{k 1}} {}}
 test placement-choose-refused {a segment that no kind places is returned apart} -body {
     set result [kenseg::placement::choose {1 2 3} {1 {k 0.1} 2 {k -0.2} 3 {k 0.1}} {k {loads 2 supply 5}}]
     list [dict get $result groups] [dict get $result unplaced] [dict get $result supply]
@@ -67,6 +71,14 @@ puts "placement: inverse of a sweep"
 test placement-inverse {the tap that gives a level} -body {
     format %.3f [kenseg::placement::inverse {0 1 2 3} {1.2 2.2 3.2 3.3} 2.7]
 } -result 1.500
+test placement-inverse-slope {a level on a slope of 2 V per tap} -body {
+    # 1 + (3.0 - 2.0) / (4.0 - 2.0) = 1.5
+    format %.3f [kenseg::placement::inverse {0 1 2} {0.0 2.0 4.0} 3.0]
+} -result 1.500
+test placement-inverse-first {a level in the first interval of the sweep} -body {
+    # 0 + (0.5 - 0.0) / (2.0 - 0.0) = 0.25
+    format %.3f [kenseg::placement::inverse {0 1 2} {0.0 2.0 4.0} 0.5]
+} -result 0.250
 test placement-inverse-outside {a level the sweep never reaches fails} -body {
     kenseg::placement::inverse {0 1 2} {1 2 3} 3.5
 } -returnCodes error -match glob -result {*never reaches*}

@@ -74,6 +74,18 @@ test refdac-split-mismatch {with unit mismatch the worst fine step stays at 2 mV
     list [expr {$fine <= 2.0 + 1e-9}] [expr {$coarse < [dict get $split fine_range_mv]}] \
         [expr {[dict get $split coarse_step_mv] * (2 ** [dict get $split coarse_bits] - 1) >= 300.0 - 1e-9}]
 } -result {1 1 1}
+test refdac-largest-step {the mid-scale carry of 4 bits sets the largest step} -body {
+    # 0111 to 1000 switches 7 units off and 8 on, so sigma is 0.02 * sqrt(15) = 0.07746 of a step
+    # 2.0 * (1 + 3 * 0.07746) = 2.0 * 1.23238 = 2.46476
+    format %.5f [kenseg::refdac::largest_step 2.0 4 0.02]
+} -result 2.46476
+test refdac-split-equal {a coarse step equal to the fine range does not fit under it} -body {
+    # 3 coarse bits give 98 / 7 = 14 mV, which equals 3 fine bits of 2 mV in floating point,
+    # so 4 coarse bits of 98 / 15 mV are taken and 3 and 3 bits of 16 units are not
+    set split [kenseg::refdac::coarse_fine 49.0 0.0]
+    list [dict get $split fine_bits] [dict get $split coarse_bits] [dict get $split units] \
+        [expr {[kenseg::refdac::largest_step [expr {2.0 * 49.0 / 7}] 3 0.0] == [dict get $split fine_range_mv]}]
+} -result {3 4 24 1}
 test refdac-split-none {no split within 8 and 8 bits fails} -body {
     kenseg::refdac::coarse_fine 1e6 0.5
 } -returnCodes error -match glob -result {*no split*}
@@ -83,6 +95,9 @@ test refdac-samples-read {comments and header are read} -body {
     set samples [kenseg::refdac::read_samples [sample_file "# made by hand\nseed step_ua offset_mv\n1 4.0 1.5\n2 4.2 -2.0\n"]]
     list [llength $samples] [lindex $samples 1]
 } -result {2 {4.2 -2.0}}
+test refdac-samples-step-first {a step column first in the header is read} -body {
+    kenseg::refdac::read_samples [sample_file "step_ua offset_mv\n4.0 1.5\n4.2 -2.0\n"]
+} -result {{4.0 1.5} {4.2 -2.0}}
 test refdac-samples-missing {a missing sample file fails} -body {
     kenseg::refdac::read_samples [file join $root build tests no-such-samples.txt]
 } -returnCodes error -match glob -result {*missing sample file*}

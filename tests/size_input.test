@@ -44,13 +44,23 @@ test size-area-inside {area just inside its row} -body {
 } -result {}
 
 # refusals through the command
-puts "size_input: sizing pwl8 at two area rows"
-test size-command-area {the command refuses one um2 under the planned area and names the segment of a square-law window refusal} -body {
-    lassign [kenseg_run size -fn linear -area-max 53999 -out build/size_dev/tests] status tight
-    lassign [kenseg_run size -fn linear -area-max 54000 -placement none -out build/size_dev/tests] status_loose loose
-    list $status [string match "*planned area 54000.0 um2*exceeds*" $tight] \
-        [string match "*planned area*" $loose] [regexp {refused, segment \d+ at (tt|ss|ff) -?\d+ C} $loose]
-} -result {1 1 0 1}
+puts "size_input: sizing pwl8 at three area rows"
+lassign [kenseg_run size -fn linear -area-max 1 -out build/size_dev/tests] status first
+regexp {planned area (\S+) um2 at all conditions exceeds} $first -> planned
+test size-command-area-past {the command refuses an area row 0.1 um2 under the planned area} -body {
+    lassign [kenseg_run size -fn linear -area-max [expr {$planned - 0.1}] -out build/size_dev/tests] status text
+    list $status [string match "*refused, planned area $planned um2 at all conditions exceeds*" $text]
+} -result {1 1}
+test size-command-area-inside {the command takes an area row 0.1 um2 over the planned area} -body {
+    lassign [kenseg_run size -fn linear -area-max [expr {$planned + 0.1}] -out build/size_dev/tests] status text
+    list [string match "*size: planned supply * uA, area * um2 (modules *, shifter cells *, allowances *)*" $text] \
+        [string match "*refused, planned area*" $text]
+} -result {1 0}
+test size-command-area-none {without a placement study every segment is counted with the largest cells and a window refusal names its segment} -body {
+    lassign [kenseg_run size -fn linear -area-max 1e6 -placement none -out build/size_dev/tests] status text
+    list [string match "*the largest drawn shifter cells shin_* and shref_* counted for every segment, as no placement study is read*" $text] \
+        [string match "*refused, planned area*" $text] [regexp {refused, segment \d+ at (tt|ss|ff) -?\d+ C} $text]
+} -result {1 0 1}
 
 test size-command-study {with the placement study, size refuses on the study's shifter supply and names no window} -body {
     lassign [kenseg_run size -fn linear -out build/size_dev/tests] status text
@@ -95,6 +105,31 @@ test size-help {help lists every command} -body {
         expr {[string match "*kenseg $command*" $output] ? 1 : [continue]}
     }]]
 } -result {0 5}
+
+# area table
+test size-areas-missing {a missing area table stops size with its name} -body {
+    kenseg_run size -fn linear -draft -out build/size_dev/tests -areas build/size_dev/no-such.areas
+} -match glob -result {1 {*size: areas: missing area table*no-such.areas*}}
+test size-areas-garbled {an area that is no number stops size} -body {
+    file mkdir [file join $root build size_dev]
+    set path [file join $root build size_dev garbled.areas]
+    set handle [open $path w]
+    puts $handle "# areas\nmodule 6421.9\nshin_psf n/a\n"
+    close $handle
+    kenseg_run size -fn linear -draft -out build/size_dev/tests -areas $path
+} -match glob -result {1 {*garbled.areas line 3 gives shin_psf the area 'n/a'*}}
+test size-areas-lacking {a table without a cell that pwl8 uses stops size} -body {
+    set handle [open [file join $root designs module module.areas]]
+    set lines [lsearch -all -inline -not [split [read $handle] "\n"] shref_npl*]
+    close $handle
+    set path [file join $root build size_dev lacking.areas]
+    set handle [open $path w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    set result [kenseg_run size -fn linear -draft -out build/size_dev/tests -areas $path]
+    list [lindex $result 0] [string match "*lacking.areas has no area for shref_npl*" [lindex $result 1]] \
+        [string match "*internal error*" [lindex $result 1]]
+} -result {1 1 0}
 
 # reference DAC samples
 test size-samples-missing {a missing sample file stops size with its name} -body {

@@ -15,6 +15,7 @@ namespace eval kenseg::command {
             {supply-max 600 number "supply row in uA"}
             {area-max 60000 number "area row in um2"}
             {samples designs/module/mod_level.samples path "module mismatch samples that size the reference DAC"}
+            {areas designs/module/module.areas path "drawn cell areas from the module sign-off, summed into the planned area"}
             {placement auto path "placement study result, auto takes designs/NAME/NAME.placement where it exists, none the square-law window"}
             {draft no flag "write the params file with its refusals and exit 0"}
         }
@@ -183,6 +184,10 @@ proc kenseg::command::size {root arguments} {
     if {[file pathtype $samples] eq "relative"} {
         set samples [file join $root $samples]
     }
+    set areas [dict get $values areas]
+    if {[file pathtype $areas] eq "relative"} {
+        set areas [file join $root $areas]
+    }
     set placement [dict get $values placement]
     if {$placement eq "none"} {
         set placement {}
@@ -195,10 +200,11 @@ proc kenseg::command::size {root arguments} {
         set placement [file join $root $placement]
     }
     set options [dict create name $name fn [dict get $values fn] vin [list $low $high] segments $count \
-        vdd $vdd icut $icut r [dict get $values r] samples $samples placement $placement \
+        vdd $vdd icut $icut r [dict get $values r] samples $samples areas $areas placement $placement \
         supply_max [dict get $values supply-max] area_max [dict get $values area-max]]
     if {[catch {kenseg::size::run $options} sizing]} {
-        if {[string match "refdac: *" $sizing] || [string match "placement: *" $sizing]} {
+        if {[string match "refdac: *" $sizing] || [string match "placement: *" $sizing]
+                || [string match "areas: *" $sizing]} {
             fail "size: $sizing"
         }
         return -code error $sizing

@@ -22,8 +22,10 @@ namespace eval kenseg::shifters {
     variable resistor_width 0.35
     variable ishift_ua 1.0
 
-    # Bias units, uA per um of width at L = 4
-    variable bias_length 4
+    # Bias mirrors, one unit per uA of icut, ishift or stage current
+    # bias_density is in uA per um of width, at a length of bias_length um.
+    variable icut_ua 2.0
+    variable bias_length 2
     variable bias_density 1.0
 }
 
@@ -86,4 +88,127 @@ proc kenseg::shifters::largest_draw {vin draw} {
         error "shifters: no supply value between 0.3 and 3.0 V"
     }
     return $largest
+}
+
+# Units and finger width of a bias device that carries current uA
+proc kenseg::shifters::bias {current} {
+    variable bias_density
+    if {![string is double -strict $current]} {
+        error "shifters: bias current '$current' is not a number"
+    }
+    set units [expr {round($current)}]
+    if {$units < 1 || abs($current - $units) > 1e-9} {
+        error "shifters: a bias current of $current uA is not a whole number of 1 uA units"
+    }
+    return [list $units [expr {1.0 / $bias_density}]]
+}
+
+# Ports of the input or the reference cell in schematic order, each with its use
+proc kenseg::shifters::ports {side} {
+    switch $side {
+        input {return {vin input vinp output icut input vdd power vss ground}}
+        reference {return {vtap input vrefp output icut input ishift input vdd power vss ground}}
+        default {error "shifters: side '$side' is not input or reference"}
+    }
+}
+
+# One kit device line, W as the total over its fingers
+proc kenseg::shifters::device {name drain gate source body model l w fingers} {
+    format "%s %s %s %s %s %s L=%g W=%g nf=%d m=1" $name $drain $gate $source $body $model \
+        $l [expr {$w * $fingers}] $fingers
+}
+
+# One bias device line, of as many units as it carries uA
+proc kenseg::shifters::unit {name drain gate source body model current} {
+    variable bias_length
+    lassign [bias $current] units width
+    device $name $drain $gate $source $body $model $bias_length $width $units
+}
+
+# Schematic of one cell as SPICE lines, from .subckt to .ends
+proc kenseg::shifters::cell {name side} {
+    variable icut_ua
+    variable ishift_ua
+    variable resistor_bars
+    variable resistor_bar_length
+    variable resistor_width
+    set nfet sky130_fd_pr__nfet_g5v0d10v5
+    set pfet sky130_fd_pr__pfet_g5v0d10v5
+    set ports [dict keys [ports $side]]
+    set previous [lindex $ports 0]
+    if {$side eq "reference"} {
+        set lines [list ".subckt shref_$name [join $ports { }]"]
+        set output_net vsh
+    } else {
+        set lines [list ".subckt shin_$name [join $ports { }]"]
+        set output_net [lindex $ports 1]
+    }
+
+    # Add the icut diode, the pfet bias feed and its diode
+    lappend lines [unit XMB icut icut vss vss $nfet $icut_ua]
+    lappend lines [unit XMBP pb icut vss vss $nfet 1]
+    lappend lines [unit XMPB pb pb vdd vdd $pfet 1]
+
+    # Add each follower and its sink or source
+    set stages [dict get [kind $name] stages]
+    set index 0
+    foreach stage $stages {
+        incr index
+        foreach key {w l finger fingers} {
+            if {![dict exists $stage $key] || ![string is double -strict [dict get $stage $key]]} {
+                error "shifters: stage $index of $name has no number for $key"
+            }
+        }
+        set out [expr {$index == [llength $stages] ? $output_net : "s$index"}]
+        set fingers [expr {$side eq "input" ? [dict get $stage fingers] : 1}]
+        set size [list [dict get $stage l] [dict get $stage w] $fingers]
+        set current [stage_current $stage $side]
+        switch [dict get $stage type] {
+            n {
+                lappend lines [device XMF$index vdd $previous $out vss $nfet {*}$size]
+                lappend lines [unit XMK$index $out icut vss vss $nfet $current]
+            }
+            p {
+                lappend lines [device XMF$index vss $previous $out $out $pfet {*}$size]
+                lappend lines [unit XMS$index $out pb vdd vdd $pfet $current]
+            }
+            default {
+                error "shifters: stage $index of $name has type '[dict get $stage type]', not n or p"
+            }
+        }
+        set previous $out
+    }
+
+    # Add the ishift mirrors and the resistor bars from vrefp down to vsh
+    if {$side eq "reference"} {
+        lappend lines [unit XMI ishift ishift vss vss $nfet $ishift_ua]
+        lappend lines [unit XMIS vsh ishift vss vss $nfet $ishift_ua]
+        lappend lines [unit XMIC pr ishift vss vss $nfet $ishift_ua]
+        lappend lines [unit XMPR pr pr vdd vdd $pfet $ishift_ua]
+        lappend lines [unit XMPS vrefp pr vdd vdd $pfet $ishift_ua]
+        set model sky130_fd_pr__res_xhigh_po_[string map {. p} [format %g $resistor_width]]
+        set top vrefp
+        for {set bar 1} {$bar <= $resistor_bars} {incr bar} {
+            set bottom [expr {$bar == $resistor_bars ? "vsh" : "r$bar"}]
+            lappend lines [format "XR%d %s %s vss %s L=%g mult=1 m=1" $bar $top $bottom $model $resistor_bar_length]
+            set top $bottom
+        }
+    }
+    lappend lines .ends
+    return $lines
+}
+
+# Schematics of every shifter cell, the text of cells/shifters.spice
+proc kenseg::shifters::netlist {} {
+    set lines [list "* Generated by tclsh tools/shifter_cells.tcl, do not edit" "" "* Input shifters" ""]
+    foreach name [names] {
+        lappend lines {*}[cell $name input] ""
+    }
+    lappend lines "* Reference shifters" \
+        "* One finger of each input follower at its finger current, then the resistor, which carries the" \
+        "* ishift current up from vsh to vrefp." ""
+    foreach name [names] {
+        lappend lines {*}[cell $name reference] ""
+    }
+    return [join [lrange $lines 0 end-1] "\n"]\n
 }

@@ -26,12 +26,18 @@ namespace eval kenseg::size {
     variable follower_headroom 0.2
     variable chains {psf nsf {nsf psf} {psf psf} {nsf nsf}}
 
-    # Planning figures for the supply and area rows
+    # Planning figures for the supply row
     variable bias_cell_current 40e-6
     variable ladder_current 6e-6
     variable reference_current 4e-6
-    variable segment_area 5500.0
-    variable fixed_area 10000.0
+
+    # Area allowances in um2 for the parts not drawn yet
+    # Tail and reference DACs, per segment
+    variable dac_area 800.0
+    # Ladder, taps and filter capacitors
+    variable ladder_area 2000.0
+    # Bias distribution, pins, supply straps and spacing
+    variable routing_area 8000.0
 
     # Reference DAC: converters drawn from the module samples, and the unit mismatch assumed until the units are drawn
     variable refdac_draws 4000
@@ -258,6 +264,118 @@ proc kenseg::size::study {path count} {
     return $study
 }
 
+# Drawn cell areas, one cell and its area in um2 a line
+proc kenseg::size::read_areas {path} {
+    if {![file readable $path]} {
+        error "areas: missing area table $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set areas [dict create]
+    set row 0
+    foreach line $lines {
+        incr row
+        set line [string trim $line]
+        if {$line eq "" || [string match "#*" $line]} {
+            continue
+        }
+        if {[catch {llength $line} fields] || $fields != 2} {
+            error "areas: $path line $row is not a cell and its area"
+        }
+        lassign $line cell area
+        if {![string is double -strict $area] || [regexp -nocase {nan|inf} $area] || $area <= 0} {
+            error "areas: $path line $row gives $cell the area '$area'"
+        }
+        if {[dict exists $areas $cell]} {
+            error "areas: $path line $row lists $cell a second time"
+        }
+        dict set areas $cell $area
+    }
+    if {![dict size $areas]} {
+        error "areas: $path lists no cells"
+    }
+    return $areas
+}
+
+# Area of one cell from the table
+proc kenseg::size::cell_area {areas path cell} {
+    if {![dict exists $areas $cell]} {
+        error "areas: $path has no area for $cell"
+    }
+    dict get $areas $cell
+}
+
+# Largest drawn cell whose name matches a pattern
+proc kenseg::size::largest_cell {areas path pattern} {
+    set largest {}
+    foreach cell [lsort [dict keys $areas $pattern]] {
+        if {$largest eq {} || [dict get $areas $cell] > [dict get $areas $largest]} {
+            set largest $cell
+        }
+    }
+    if {$largest eq {}} {
+        error "areas: $path has no cell $pattern"
+    }
+    return $largest
+}
+
+# Planned area from the drawn cells and the allowances
+# A segment that no study places still has its shifters, so it is counted with the largest drawn input and
+# reference cell. Returns the split, the total and the segments counted that way.
+proc kenseg::size::planned_area {areas path count study} {
+    variable dac_area
+    variable ladder_area
+    variable routing_area
+
+    # Collect the shifter cells of the placed segments, one input cell per group
+    set groups [dict create]
+    set cells [list]
+    set unplaced [list]
+    for {set index 1} {$index <= $count} {incr index} {
+        if {$study eq {} || ![dict exists $study placement $index]} {
+            lappend unplaced $index
+            continue
+        }
+        set kind [dict get $study placement $index kind]
+        set group [dict get $study placement $index group]
+        if {[dict exists $groups $group] && [dict get $groups $group] ne $kind} {
+            error "placement: group $group holds the kinds [dict get $groups $group] and $kind"
+        }
+        dict set groups $group $kind
+        lappend cells shref_$kind
+    }
+    dict for {group kind} $groups {
+        lappend cells shin_$kind
+    }
+
+    # Stand in the largest drawn cells for the unplaced segments
+    set input {}
+    set reference {}
+    if {[llength $unplaced]} {
+        set input [largest_cell $areas $path shin_*]
+        set reference [largest_cell $areas $path shref_*]
+        foreach index $unplaced {
+            lappend cells $input $reference
+        }
+    }
+
+    # Sum modules, shifter cells and allowances
+    set modules [expr {$count * [cell_area $areas $path module]}]
+    set shifters 0.0
+    foreach cell $cells {
+        set shifters [expr {$shifters + [cell_area $areas $path $cell]}]
+    }
+    set allowances [expr {$count * $dac_area + $ladder_area + $routing_area}]
+    dict create \
+        total [expr {$modules + $shifters + $allowances}] \
+        modules $modules \
+        shifter_cells $shifters \
+        allowances $allowances \
+        largest_for $unplaced \
+        largest_cells [list $input $reference]
+}
+
 # Progress line, kept quiet on a trial run
 proc kenseg::size::say {text} {
     variable quiet
@@ -475,7 +593,9 @@ proc kenseg::size::run {options} {
     set shifter_supply [expr {$study ne {} ? 1e-6 * [dict get $study supply_ua] + $reference_supply : $followers * $follower_current}]
     set supply [expr {$count * $per_segment + $shifter_supply \
         + $kenseg::size::ladder_current + $kenseg::size::bias_cell_current}]
-    set area [expr {$count * $kenseg::size::segment_area + $kenseg::size::fixed_area}]
+    set areas_path [dict get $options areas]
+    set plan [planned_area [read_areas $areas_path] $areas_path $count $study]
+    set area [dict get $plan total]
     set refusal [check_row "supply current" [expr {$supply * 1e6}] [dict get $options supply_max] uA $worst_tail_at]
     if {$refusal ne {}} {
         lappend refusals $refusal
@@ -484,7 +604,17 @@ proc kenseg::size::run {options} {
     if {$refusal ne {}} {
         lappend refusals $refusal
     }
-    say [format "size: planned supply %.1f uA, area %.0f um2" [expr {$supply * 1e6}] $area]
+    set line [format "size: planned supply %.1f uA, area %.0f um2 (modules %.0f, shifter cells %.0f, allowances %.0f)" \
+        [expr {$supply * 1e6}] $area [dict get $plan modules] [dict get $plan shifter_cells] [dict get $plan allowances]]
+    set unplaced [dict get $plan largest_for]
+    if {[llength $unplaced]} {
+        lassign [dict get $plan largest_cells] input reference
+        set which [expr {$study eq {} ? "every segment, as no placement study is read" \
+            : [llength $unplaced] == 1 ? "segment $unplaced, which the placement study refuses" \
+            : "segments [join $unplaced {, }], which the placement study refuses"}]
+        append line ", the largest drawn shifter cells $input and $reference counted for $which"
+    }
+    say $line
 
     # Size the reference DAC for the module mismatch samples
     set refdac [reference_dac [dict get $options samples] $count $vlow $vhigh]
@@ -509,6 +639,11 @@ proc kenseg::size::run {options} {
         ladder_taps $taps \
         supply_ua [format %.1f [expr {$supply * 1e6}]] \
         area_um2 [format %.0f $area] \
+        area_split [dict create \
+            modules [format %.0f [dict get $plan modules]] \
+            shifter_cells [format %.0f [dict get $plan shifter_cells]] \
+            allowances [format %.0f [dict get $plan allowances]] \
+            largest_for [dict get $plan largest_for]] \
         segment $segments \
         refdac $refdac \
         refusals $refusals]

@@ -7,6 +7,8 @@
 * fx_glitch_half wide on each side, is added at lagged input +fx_glitch_at while the input rises, and one of
 * fx_glitch_fall at -fx_glitch_at while it falls, so each transition carries a known charge. The input
 * is taken fx_offset volts below vinp - vrefp, which is the input-referred offset.
+* The bias parameters that the configuration takes from its parameter dict are fixed here.
+.param inom=2.5u icut=2u gmtarget=11.85u
 .param fx_gm=11.85u fx_hi=2u fx_lo=-2u fx_bump=0 fx_wlo=1.5 fx_whi=3.2
 .param fx_ixclamp=5n fx_iyclamp=7n fx_ibase=30u fx_ihigh=5u fx_rise=1p fx_fall=1p
 .param fx_rise2=1p fx_switch=1

@@ -44,10 +44,10 @@ Run the tests:
 | templates/xschem | cell templates with placeholders |
 | designs/NAME | generated views of a configuration |
 | xschem | hand-drawn schematics |
-| cells | hand-written SPICE schematics of the level shifter cells |
+| cells | SPICE schematics of the level shifter cells, written by tools/shifter_cells.tcl from the kind table |
 | layout | Magic Tcl layout generators |
 | benches | ngspice decks and xschem testbenches |
-| tools | generators of the device table and the placement study |
+| tools | generators of the device table, the placement study, the shifter cells, the area table and the bench parameters |
 | signoff | sign-off configurations, copies of the locked limits, and the list of open items (pending) |
 | tests | tcltest suites, with tests/cases for the project's own inputs, tests/fixtures for files taken from elsewhere and tests/faults for fault patches |
 | doc | user guide, datasheet and design review table |
@@ -60,7 +60,7 @@ The converter pwl8 is not built. It has no schematic, layout or benches, so `sig
 
 The bias cell kbias is not built, and has no sign-off configuration yet.
 
-`kenseg size` is written and is described in doc/user_guide.md. `kenseg bench`, `kenseg trim` and `kenseg signoff` are not written yet, so benches run through `signoff run` or `signoff sim`. The placement study (doc/placement.md) places all eight segments of the linear target with at least 50 mV of window margin at every condition, but its input shifters draw 135 uA at ss and 125 C against their 80 uA allowance, so `kenseg size` refuses the sizing on supply. `-draft` writes the parameter dict with its refusals recorded.
+`kenseg size` is written and is described in doc/user_guide.md. `kenseg bench`, `kenseg trim` and `kenseg signoff` are not written yet, so benches run through `signoff run` or `signoff sim`. The placement study (doc/placement.md) places all eight segments of the linear target with at least 50 mV of window margin at every condition, but its input shifters draw 135 uA at ss and 125 C against their 80 uA allowance, so `kenseg size` refuses the sizing on supply. It also refuses it on area, because the drawn module and shifter cells with the allowances for the parts not yet drawn come to 88,345 um2 against the 60,000 um2 row. `-draft` writes the parameter dict with its refusals recorded.
 
 The CACE datasheet is not built. It will be written by `kenseg size`, and CACE will then come from PyPI into a Python virtual environment (.venv) that `.ci/run` makes.
 

@@ -4,9 +4,9 @@ Each segment of pwl8 sees its input and its ladder tap through a pair of level s
 
 ## Cells
 
-Every kind of shifter has an input cell `shin_KIND` and a reference cell `shref_KIND`, both drawn by layout/shifters.tcl from the kind table in lib/kenseg/shifters.tcl. The schematics are written by hand in cells/shifters.spice, and LVS holds the layouts to them.
+Every kind of shifter has an input cell `shin_KIND` and a reference cell `shref_KIND`, both drawn by layout/shifters.tcl from the kind table in lib/kenseg/shifters.tcl. The schematics in cells/shifters.spice are written from the same table by `tclsh tools/shifter_cells.tcl`, which you run after every change to the table, and the shift suite fails when the committed file differs from a fresh one. LVS holds the layouts to them.
 
-A kind is a chain of one or two followers. A pfet follower (PSF) sits in an nwell of its own tied to its source, so it has no body effect, and its bias is a pfet source from vdd. An nfet follower (NSF) sits on the substrate and is biased by an nfet sink. The input cell repeats each follower finger as many times as its current needs, and the reference cell holds one finger of each at the same finger current. Every bias device is a W/L 1/2 unit at 1 uA, mirrored from the `icut` input, so a ratio is a count of equal units.
+A kind is a chain of one or two followers. A pfet follower (PSF) sits in an nwell of its own tied to its source, so it has no body effect, and its bias is a pfet source from vdd. An nfet follower (NSF) sits on the substrate and is biased by an nfet sink. The input cell repeats each follower finger as many times as its current needs, and the reference cell holds one finger of each at the same finger current. Every bias device is a W/L 1/2 unit at 1 uA (bias_length and bias_density in the kind table file), mirrored from the `icut` input, so a ratio is a count of equal units.
 
 The reference cell ends in four bars of res_xhigh_po, 0.35 um wide and 8.75 um long, between vsh and `vrefp`. A pfet source from `ishift` feeds `vrefp`, and an equal nfet sink takes the current back out of vsh, so the follower current does not depend on `ishift`. The reference therefore sits one drop above the follower output. With `ishift` made as a bandgap voltage over a res_xhigh_po of the same width (1.2 V over a 210 um bar in the benches), the drop is about 0.19 V at every corner.
 

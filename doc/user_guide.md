@@ -21,6 +21,7 @@ Size places the breakpoints of the target at equal output steps, because every s
 | -r | auto | Itail/Icut at tt, 27 C and the middle tail code, auto takes the lowest value in 0.1 steps that holds the r rule |
 | -supply-max, -area-max | 600, 60000 | supply row in uA and area row in um2 |
 | -samples | designs/module/mod_level.samples | module mismatch samples that size the reference DAC |
+| -areas | designs/module/module.areas | drawn cell areas that the planned area is summed from |
 | -draft | off | write the params file with its refusals recorded and exit 0 |
 
 The targets are the linear, arctan and exponential functions of the paper, mapped from its 5 V rail onto the configured supply and scaled so that the input range gives the full swing. The output levels of the breakpoints stay at equal steps, and size moves each breakpoint along the input to lower the inherent error of the piecewise-linear fit, which no trim can remove. It prints that error as a share of the output swing and, through the inverse of the target as the paper measures it, as a share of the input range. For the arctan target the input figure is 0.76% with 8 segments and 0.39% with 12.
@@ -36,9 +37,20 @@ Size refuses a sizing, naming the segment and the condition, in these cases:
 | r at the tail code that the trim reaches, and 8 codes either side within 0 to 63 | at least 3 |
 | window margin of every segment at every corner and temperature | at least 50 mV |
 | planned supply current, at the largest trimmed tail current | the supply row |
-| planned area, 5,500 um2 a segment plus 10,000 um2 | the area row |
+| planned area, drawn cells and allowances (below) | the area row |
 
 The tail code is modelled as a scale of 0.65 to 1.35 over codes 0 to 63 on a reference that follows (T / 300.15 K)^1.75. A target gm that no code reaches is refused as well.
+
+## Planned area
+
+The planned area is the sum of the drawn cells that the sizing uses, at the areas in designs/module/module.areas, and of allowances for the parts not drawn yet. The cells are one module per segment, one input shifter cell (shin_KIND) per input group of the placement study and one reference shifter cell (shref_KIND) per segment, and the allowances are 800 um2 per segment for the tail and reference DACs, 2,000 um2 for the ladder, taps and filter capacitors, and 8,000 um2 for the bias distribution, pins, supply straps and spacing. A segment that the placement study refuses, and every segment under `-placement none`, is counted with the largest drawn input cell and the largest drawn reference cell, and size names those segments and cells in the line that prints the planned area with its split into modules, shifter cells and allowances. The split also goes into the `area_split` entry of the params dict.
+
+The area table is written from the report of the last module sign-off:
+
+    signoff run signoff/module.toml
+    tclsh tools/areas.tcl build/signoff/module/report.json designs/module/module.areas
+
+The tool fails when the report is missing or is not JSON, or lacks the area of a cell that signoff/module.toml lists. Size fails on a missing table, a line that is not a cell and a positive area, and a cell that the sizing uses but the table does not list.
 
 ## Reference DAC
 
@@ -83,6 +95,7 @@ Size still models the first module's devices (W/L 4/2 loads and 2/4 tail units),
 | targets.test | targets, inverses, breakpoints and the inherent error against hand figures |
 | params.test | the committed params files of pwl8 and atan12 against a rebuild |
 | size_input.test | every refusal just past and just inside its limit, and bad input |
+| areas.test | the area table tool and the planned area against a hand sum |
 | prediction.test | size's gm, Vmin and Vmax against sweeps of the module schematic at tt, ss and ff, 27 C, within 20% |
 | refdac.test | the reference DAC range model against hand figures and a second computation |
 | measure.test | the bench measurement helpers on hand-made sweeps |
