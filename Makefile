@@ -15,7 +15,7 @@ TEST_CELLS := lib_test lib_features lib_resistor
 
 all: netlist layout
 
-netlist: $(CELLS:%=build/netlist/%.spice)
+netlist: $(CELLS:%=build/netlist/%.spice) build/netlist/pwl8.spice
 
 layout: $(CELLS:%=build/gds/%.gds) $(SHIFTER_CELLS:%=build/gds/%.gds) $(TEST_CELLS:%=build/gds/%.gds)
 
@@ -23,13 +23,27 @@ layout: $(CELLS:%=build/gds/%.gds) $(SHIFTER_CELLS:%=build/gds/%.gds) $(TEST_CEL
 # so it runs with a HOME of its own and the output is checked.
 # Every multiplied device gets mult as well as m, so that it has the mismatch of its whole area,
 # because the kit divides its mismatch by sqrt(l * w * mult) and xschem's LVS format writes m alone.
-build/netlist/%.spice: xschem/%.sch xschem/%.sym
+# The own symbols in xschem/ are found through the library path.
+build/netlist/%.raw.spice: xschem/%.sch xschem/%.sym
 	mkdir -p build/netlist build/home/.xschem
 	rm -f $@
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set lvs_netlist 1; set top_is_subckt 1' -o build/netlist -N $*.spice $< > build/netlist/$*.xschem.txt 2>&1
+	  --tcl 'set lvs_netlist 1; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o build/netlist -N $*.raw.spice $< > build/netlist/$*.xschem.txt 2>&1
 	grep -q '^\.subckt $* ' $@
-	sed -i -E 's/ m=([0-9]+)$$/ mult=\1 m=\1/' $@
+	! grep -q 'IS MISSING' $@
+	sed -i -E '/ mult=/! s/ m=([0-9]+)$$/ mult=\1 m=\1/' $@
+
+# The module schematic takes its pair width as the parameter wpair, whose default is in its symbol.
+build/netlist/module.spice: build/netlist/module.raw.spice lib/kenseg/schematic.tcl tools/netlist.tcl
+	tclsh tools/netlist.tcl module $< $@
+
+# pwl8 holds a module variant for every pair width of its parameter dict, and the shifter cells
+xschem/pwl8.sch xschem/pwl8.sym: designs/pwl8/pwl8.params designs/pwl8/pwl8.placement lib/kenseg/schematic.tcl tools/schematic.tcl
+	tclsh tools/schematic.tcl pwl8
+
+build/netlist/pwl8.spice: build/netlist/pwl8.raw.spice build/netlist/module.raw.spice cells/shifters.spice designs/pwl8/pwl8.params lib/kenseg/schematic.tcl tools/netlist.tcl
+	tclsh tools/netlist.tcl pwl8 build/netlist/pwl8.raw.spice build/netlist/module.raw.spice $@
 
 build/gds/%.gds: layout/%.tcl layout/lib/strip.tcl
 	mkdir -p build/gds build/mag
@@ -52,7 +66,7 @@ build/gds/%.gds: layout/test/%.tcl layout/lib/strip.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/test/$*.tcl < /dev/null > build/gds/$*.magic.txt 2>&1
 	test -s $@
 
-test:
+test: netlist
 	tclsh tests/all.tcl
 
 clean:

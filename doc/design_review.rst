@@ -1,7 +1,7 @@
 Design review
 =============
 
-The converter is built from eight clipped transconductor segments with trim DACs in place of floating gates, a reference ladder fed from the bias cell, and a PTAT-corrected bias cell. Its plan was reviewed against the specification before design work started. Every finding R1 to R13 came with a worked failing case, and the plan was changed to fix it without easing any limit. Cases C1 to C3 came from a second reading of the plan and the specification, without simulation. Findings S1 to S5 came from a review of the plan as revised after the first module was signed off. C2 has since been checked with a mismatch run of the module schematic, which confirmed it. C1 and C3 concern parts that are not built yet and have not been simulated.
+The converter is built from eight clipped transconductor segments with trim DACs in place of floating gates, a reference ladder fed from the bias cell, and a PTAT-corrected bias cell. Its plan was reviewed against the specification before design work started. Every finding R1 to R13 came with a worked failing case, and the plan was changed to fix it without easing any limit. Cases C1 to C3 came from a second reading of the plan and the specification, without simulation. Findings S1 to S5 came from a review of the plan as revised after the first module was signed off, and T1 to T5 from a review of the plan as revised after the converter was assembled from the extracted cells. C2 has since been checked with a mismatch run of the module schematic, which confirmed it. C1 and C3 concern parts that are not built yet and have not been simulated.
 
 Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Amplifier (Thomsen and Brooke). A module sign-off row covers its finding only while ``signoff run signoff/module.toml`` passes it, and the last line of that run is the record. Module figures below come from that run with the 2.6 uA tail reference of the parameter dict, on the layout of commit d5c491f, unless another run is named. The severities of C1 to C3 were set from the numbers of each case.
 
@@ -119,3 +119,28 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
      - The CI table counted too little for the pwl8 transients and assumed two busy cores where one sign-off kept 1.3 busy, and it assumed a 30-fold speed-up of the dc sweeps under the kit's HSPICE mode that no run had shown. Trim's op sweeps run in the same mode.
      - The dc sweeps keep their continuation under that mode (an event-driven instance in every module simulation), mod_dc is split so that a fault reruns only its own sweeps, and .ci/run runs the tests and the sign-offs side by side.
      - In a clean-clone CI run on two cores of commit 566161f, the module sign-off took 497 CPU seconds with its 40-seed mismatch rows, against 42 CPU minutes before the change, and CI took 363 s of wall time. tests/continuation.test holds the continuation on the schematic. pwl8 joins CI after one trim and one bw run are timed.
+   * - T1
+     - high
+     - The CI table came to 128 CPU-minutes on the slower machine, past the 60-minute limit on two cores, and a stepping trim search at 15 s buys fewer DC points than its own error check needs, so 55 trims would take at least 68 CPU-minutes.
+     - Trim solves each segment's two codes from two short sweeps and checks the error densely only near the breakpoints and centres. The bw bench runs 10 MHz and one more frequency. A stand-in of the trim search is timed on the extracted pwl8 before the DACs are drawn, and the CI budget is rewritten from it.
+     - Not covered yet. The pwl8 layout brings the timed stand-in of the trim search. The pwl8 dc, bw and hd3 benches run in CI on the schematic, and the closing note of each change gives the two-core time of a clean clone.
+   * - T2
+     - medium
+     - Eight input loads at twice 60 fF times 84.8 V/us need 81 uA against the 60 uA input-cell allowance, and eight modules at the 50 uA module_current row would draw 400 uA against 320 uA, so a converter that meets every own row could draw 622 uA.
+     - The input load is the measured 25 to 32 fF of the module plus its route, and eight loads fit 60 uA while each stays below 44 fF. The modules never sit in their worst states at one input, so the supply row on the converter's dc bench judges the total, split by part.
+     - The pwl8 dc bench, whose supply_current figure and split by part (modules, input cells, reference cells, ladder, bias) are in the pwl8 guide. The input cells are resized by slew with the shared shifter bias, which is not done yet.
+   * - T3
+     - high
+     - The trimmed tail at ss and 125 C is 1.7 times its tt, 27 C value and the tail DAC tops out at 1.35. A PTAT current over res_high_po needs code 61 of 63, and over a flat resistor code 54 with about 4% of gm margin, so only the module benches' assumed T^1.75 law passes.
+     - The tail comes from a constant-gm loop on a replica of the pair nfet with res_high_po, so Itail follows 1/beta. The kbias bench prints its law beside the assumed one, and a seventh tail bit is the fallback.
+     - Partly. mod_level on the extracted module at the nine conditions with the two PTAT laws (module guide, Tail law): PTAT over res_high_po needs code 72 at ss, 125 C and -1 at ff, -40 C, out of the DAC's reach, and PTAT over a flat resistor needs codes 8 to 54. The kbias bench is not built.
+   * - T4
+     - medium
+     - The bw bench interpolated f3db in log f between 10 and 20 MHz. Readings of -3.5 dB at 10 MHz and -2.9 dB at 20 MHz cross -3 dB at 17.8 MHz, so the 10 MHz row would pass while the output is 3.5 dB down at 10 MHz. The 20 MHz run settled for one period, while y takes about 75 ns to fall.
+     - f3db is the first crossing of -3 dB from the low-frequency side. 10 MHz runs first, then 20 MHz above -3 dB or 5 MHz below, and a 20 MHz reading still above -3 dB gives 20 as a lower bound and says so. Every run settles for a count of periods spanning at least 150 ns.
+     - tests/converter.test gives those two readings in both orders and reads an upper bound of 10 MHz, and with a 5 MHz reading added a crossing below 10 MHz. tests/pwl8.test runs the bw bench on an ideal converter with a first-order lag at 14 and 7 MHz, and on a real RC low-pass held against its ac analysis.
+   * - T5
+     - medium
+     - The placement counted the reference drop as a lever, but the tap sits at the centre less the drop, so the shifted reference is the centre plus the input shift whatever the drop. Sharing input cells then has no device behind it, and the budgets counted seven input loads where eight segments each need a follower.
+     - The drop is sized for the tap range and the reference DAC only, and the budgets count eight input loads. The second placement study places all eight segments with the nfet module and seven input cells, segments 6 and 7 sharing one np cell.
+     - The placement study on the extracted cells (placement guide), and the pwl8 schematic, which wires segments 6 and 7 to one np input cell and every ladder tap to its reference cell as the study places them (tests/schematic.test).

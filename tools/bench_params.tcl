@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib kenseg params.tcl]
+source [file join $root lib kenseg schematic.tcl]
 
 # Write the SPICE parameters that the benches take from a parameter dict
 # The tail reference is the one that size chose the trim codes against, so the module benches
@@ -20,6 +21,13 @@ proc bench_params {name} {
     lappend lines [format ".param inom=%gu icut=%gu gmtarget=%gu" \
         [dict get $params itail_reference_ua] [dict get $params icut_ua] $gm]
 
+    # Length of the bench resistor that stands in for the bias cell's ladder current
+    set placement [kenseg::params::read [file join $root designs $name $name.placement] {placement}]
+    set taps {}
+    foreach segment [dict get $params segment] {
+        lappend taps [dict get $placement placement [dict get $segment index] tap]
+    }
+    lappend lines ".param lref=[kenseg::schematic::ladder_reference $taps]"
     return [join $lines "\n"]\n
 }
 

@@ -185,7 +185,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 -300 0 0 {name=M1
-W=2.7
+W=wpair
 L=4
 nf=2
 mult=1
@@ -193,7 +193,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -300 0 0 {name=M2
-W=2.7
+W=wpair
 L=4
 nf=2
 mult=1

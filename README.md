@@ -43,11 +43,11 @@ Run the tests:
 | lib/kenseg | the Tcl package, one file per concern |
 | templates/xschem | cell templates with placeholders |
 | designs/NAME | generated views of a configuration |
-| xschem | hand-drawn schematics |
+| xschem | schematics and symbols, pwl8's written by tools/schematic.tcl |
 | cells | SPICE schematics of the level shifter cells, written by tools/shifter_cells.tcl from the kind table |
 | layout | Magic Tcl layout generators |
-| benches | ngspice decks and xschem testbenches |
-| tools | generators of the device table, the placement study, the shifter cells, the area table and the bench parameters |
+| benches | ngspice decks, the pwl8 bench command and the measurement code |
+| tools | generators of the device table, the placement study, the shifter cells, the area table, the bench parameters, the converter schematic and the netlists |
 | signoff | sign-off configurations, copies of the locked limits, and the list of open items (pending) |
 | tests | tcltest suites, with tests/cases for the project's own inputs, tests/fixtures for files taken from elsewhere and tests/faults for fault patches |
 | doc | user guide, datasheet and design review table |
@@ -56,7 +56,7 @@ Run the tests:
 
 ## What cannot be done yet
 
-The converter pwl8 is not built. It has no schematic, layout or benches, so `signoff run signoff/pwl8.toml` ends in SIGNOFF OPEN with every binding row of the specification in signoff/pending. The stretch rows hd3 and arctan_error are printed as not measured.
+The converter pwl8 has its schematic (written by tools/schematic.tcl from the parameter dict and the placement study) and its dc, bw and hd3 benches, which run at the tail codes of the parameter dict with stand-ins for the bias cell (doc/pwl8.md). It has no layout, trim DACs or trim yet, so `signoff run signoff/pwl8.toml` ends in SIGNOFF OPEN with every binding row of the specification in signoff/pending, the bandwidth and supply rows with their schematic figures. The stretch rows hd3 and dynamic_error are printed with their schematic figures, and arctan_error and supply_shift as not measured.
 
 The bias cell kbias is not built, and has no sign-off configuration yet.
 

@@ -75,6 +75,16 @@ The device table lib/kenseg/devices.tcl is written by `tclsh tools/devices.tcl` 
 
 `tclsh tools/placement.tcl` sweeps the extracted module window and the extracted level shifter cells in ngspice at every corner and temperature, places every pwl8 segment on a shifter kind, shares an input cell between neighbours where one kind places both, and writes designs/pwl8/pwl8.placement and doc/placement.md. Give it a configuration name (`tclsh tools/placement.tcl atan12`) to place another sizing, which writes only its .placement file. It reads the trimmed tail codes from the configuration's params file and the netlists from build/extracted, so you run size with -draft, `make all` and `signoff extract` first. It takes about four minutes, and `-reuse` reads the last run's sweeps again. Size reads designs/NAME/NAME.placement where it exists (or the file given by -placement), takes each segment's shifter kind, tap and input-path gain from it, and turns the study's refusals into its own.
 
+## Converter schematic and benches
+
+After size and the placement study, write the converter schematic and the bench parameters, then build the netlists:
+
+    tclsh tools/schematic.tcl pwl8
+    tclsh tools/bench_params.tcl pwl8
+    make netlist
+
+The first writes xschem/pwl8.sch and xschem/pwl8.sym, with one module of the segment's pair width, one reference cell and one ladder tap per segment and one input cell per input group. The second writes designs/pwl8/pwl8.bench.spice with the tail reference, Icut, the gm target and the length of the bench's ladder reference resistor. `signoff run signoff/pwl8.toml` then runs the dc, bw and hd3 benches of doc/pwl8.md at the nine conditions, and `signoff sim signoff/pwl8.toml bw --corner tt` runs one of them while you work.
+
 ## Prediction
 
 The table below was made by `tclsh tests/all.tcl prediction.test` in the CI run of commit 7dd73da, against sweeps of the redrawn module schematic at 27 C. No figure misses the 20% tolerance, so the list of misses is empty.
@@ -101,7 +111,10 @@ Size still models the first module's devices (W/L 4/2 loads and 2/4 tail units),
 | measure.test | the bench measurement helpers on hand-made sweeps |
 | mod_dc.test, mod_tran.test | the module benches on an ideal behavioural module with known figures |
 | continuation.test | the dc sweep continuation under the kit's HSPICE mode on the module schematic |
+| schematic.test | the committed pwl8 schematic against a rebuild, the ladder and the module variants against hand figures, and the wiring of the pwl8 netlist against the placement |
+| converter.test | the Fourier, bandwidth, harmonic, dynamic-error and endpoint-error code of the pwl8 benches against hand figures |
+| pwl8.test | the pwl8 benches on an ideal converter with known lags, delays and harmonics, an RC low-pass held against its ac analysis, and hand-made dc tables |
 
-The prediction sweeps read Vmin where the pair current falls 2% below its value at 2.45 V common mode, and Vmax where the slope at balance falls 2%. The prediction test needs build/netlist/module.spice, so you run `make netlist` first.
+The prediction sweeps read Vmin where the pair current falls 2% below its value at 2.45 V common mode, and Vmax where the slope at balance falls 2%. The prediction and schematic tests need the netlists, so `make test` builds them first.
 
 A check named in tests/cases/misses.txt is a listed miss. It still runs, and when it misses it prints MISS and does not fail the run. The runner prints the misses of the run before its closing line.

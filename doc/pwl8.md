@@ -1,0 +1,109 @@
+# Converter pwl8
+
+pwl8 is the eight-segment converter of the linear target. Each segment is a segment module whose input comes from an input shifter cell and whose reference comes from a reference shifter cell on a tap of the ladder. The module outputs are wired together into `iout`, so the output current is the sum of eight clipped transconductors. The schematic holds no trim DACs yet, so the tail reference of every module is a port of its own.
+
+## Circuit
+
+The schematic xschem/pwl8.sch is written by `tclsh tools/schematic.tcl pwl8` from the parameter dict (designs/pwl8/pwl8.params) and the placement study (designs/pwl8/pwl8.placement), and tests/schematic.test fails when the committed views differ from a rebuild. Run the tool again after every change to either file.
+
+| segment | module | pair W/L | input cell | reference cell | tap |
+|---|---|---|---|---|---|
+| 1 | module_w2p94 | 2.94/4 | shin_psfz (group 1) | shref_psfz | 0.2600 V |
+| 2 | module_w2p93 | 2.93/4 | shin_psfh (group 2) | shref_psfh | 0.6009 V |
+| 3 | module_w2p96 | 2.96/4 | shin_psfm (group 3) | shref_psfm | 0.9449 V |
+| 4 | module_w2p9 | 2.90/4 | shin_psf (group 4) | shref_psf | 1.2753 V |
+| 5 | module_w4p15 | 4.15/4 | shin_npm (group 5) | shref_npm | 1.5741 V |
+| 6 | module_w3p84 | 3.84/4 | shin_np (group 6) | shref_np | 1.9164 V |
+| 7 | module_w3p79 | 3.79/4 | shin_np (group 6) | shref_np | 2.2651 V |
+| 8 | module_w4p16 | 4.16/4 | shin_npl (group 7) | shref_npl | 2.5917 V |
+
+The module schematic takes its pair width as the parameter `wpair`, whose default of 2.7 um is in the template of xschem/module.sym. `make netlist` writes build/netlist/module.spice at the default width for the module sign-off, and build/netlist/pwl8.spice with one module variant for every pair width of the parameter dict and the shifter cells. Segments 5 to 8 sit behind nfet followers whose gain is 0.81 to 0.84, so their pairs are wider for the same gm.
+
+The ladder is a string of res_xhigh_po bars, 0.35 um wide, from vss to the top tap, with a tap at every voltage of the placement. A pfet source (W/L 24/8) mirrored from the `iladder` input feeds its top with about 3 uA. Every tap has a cap_mim_m3_1 of 22 by 22 um (about 1 pF) to vss. The bias cell will make `iladder` as a bandgap voltage over a res_xhigh_po bar of the same width, so every tap is a resistor ratio times that voltage. `icut` and `ishift` come in once each, into an nfet diode whose copy feeds a pfet diode, and pfet copies of that diode feed the `icut` input of every module and shifter cell (23 of 2 uA) and the `ishift` input of every reference cell (8 of 1 uA).
+
+| port | direction | description |
+|---|---|---|
+| vin | input | signal input, 0 to 3.3 V |
+| iout | output | summed output current, held near 1.65 V by the load |
+| itail1 to itail8 | input | tail reference of each segment, 2.6 uA times the tail scale and the bias law, sunk into the block, until the tail DACs exist |
+| icut | input | cutoff reference, 2 uA, sunk into the block |
+| ishift | input | current of the reference shifters' resistors, about 0.78 uA, sunk into the block |
+| iladder | input | ladder current, about 3 uA, sunk into the block |
+| vdd, vss | supply | 3.3 V and ground |
+
+## Benches
+
+The three benches are commands, `tclsh benches/pwl8.tcl dc|bw|hd3`, because the tail codes differ from condition to condition and a plain deck cannot read the condition it runs at. The command writes each deck from the testbench benches/pwl8_tb.sp and one control block (benches/pwl8_dc.sp or benches/pwl8_sine.sp), with the tail codes of the condition from the parameter dict, and runs ngspice once or twice. It stops with an error when the dict has no code for the condition.
+
+The testbench stands in for the bias cell and the trim. Every tail reference is 2.6 uA times the tail scale of the dict's code at the condition, times (T / 300.15 K)^1.75, as in the module benches. `icut` is an ideal 2 uA source, and `ishift` and `iladder` are copies of 1.2 V over res_xhigh_po bars of 210 um and of the ladder's length times 1.2 V over the top tap, so the shifter drops and the taps are resistor ratios. Every figure is therefore a figure at the dict's codes with ideal bias, not at the codes that trim finds with kbias in place, and each bench says so in its output. The output flows into 50 ohm to 1.65 V in every bench.
+
+| figure | bench | definition |
+|---|---|---|
+| idd_ua, idd_at_v | dc | largest supply current over a 0 to 3.3 V input sweep in 20 mV steps, bias stand-ins and bandgap references counted, and the input where it occurs |
+| idd_modules_ua, idd_input_ua, idd_reference_ua, idd_ladder_ua, idd_bias_ua | dc | the same current split by part at that input: the eight modules with their clamps, the input cells, the reference cells, the ladder source, and the rest (bias mirrors and stand-ins) |
+| swing_ua, untrimmed_error_pct | dc | I(3.0 V) - I(0.3 V) of the untrimmed transfer, and its largest deviation from the line through those two points over 0.3 to 3.0 V, as a share of the swing |
+| tap_top_v, ladder_supply_slope, ladder_margin_mv | dc | the top tap at 0.3 V input, its change per volt of supply, and how far the supply can fall (10 mV steps) before the top tap follows it at 0.5 V/V, which is the supply less the top tap less the saturation voltage of its source |
+| rel_db_10mhz, rel_db_5mhz, rel_db_20mhz | bw | output fundamental over two measured periods against the fundamental of the static transfer (a 10 mV sweep of the same netlist into the same load) applied to the same sine, 0.3 to 3.0 V, after whole periods spanning at least 150 ns, at T/200 or finer |
+| f3db_mhz | bw | first crossing of -3 dB from the low-frequency side, interpolated in log f. 10 MHz is run first, then 20 MHz when it reads above -3 dB or 5 MHz when it does not. 20 means at least 20 MHz, and 5 at most 5 MHz, and the bench prints which |
+| hd3_dbc | hd3 | third harmonic of the output current against its fundamental over two periods of a 1 MHz sine of the same amplitude |
+| dynamic_error_pct, dynamic_delay_ns | hd3 | largest departure of the output from the static transfer of the input delayed by the pure delay (searched from 0 to 200 ns) that makes it least, as a share of the swing, and that delay |
+
+tests/converter.test holds the Fourier, interpolation and delay code against hand figures, and tests/pwl8.test runs the benches on an ideal converter (tests/cases/pwl8_ideal.spice): a first-order lag with its corner at 14 MHz and at 7 MHz, a real RC low-pass whose f3db is held against an ac analysis of the same circuit, a static cubic, and pure delays. The log-f interpolation reads a first-order lag 5.9% below its true corner when 10 and 20 MHz bracket it.
+
+## Measured figures
+
+The figures below were made by `signoff run signoff/pwl8.toml` on the schematic netlist, at the commit that added this guide, with wiring left out. pwl8 has no layout yet, so every binding row stays in signoff/pending with its figure.
+
+| figure | unit | row | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C | ff -40 C | ff 27 C | ff 125 C |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| idd_ua | uA | <= 600 | 419.5 | 479.1 | 572.9 | 411.8 | 474.7 | 571.5 | 430.0 | 488.0 | 576.2 |
+| idd_at_v | V | | 1.12 | 1.16 | 1.48 | 1.12 | 1.14 | 1.42 | 1.12 | 1.16 | 1.52 |
+| f3db_mhz | MHz | >= 10 | >= 20 | >= 20 | >= 20 | >= 20 | >= 20 | >= 20 | >= 20 | >= 20 | >= 20 |
+| rel_db_10mhz | dB | | 0.02 | 0.27 | 0.27 | -0.02 | 0.18 | 0.13 | 0.06 | 0.36 | 0.49 |
+| rel_db_20mhz | dB | | -1.83 | -0.96 | -1.96 | -1.82 | -1.05 | -2.42 | -1.77 | -0.86 | -1.56 |
+| hd3_dbc | dBc | <= -40 (stretch, 27 C) | -59.9 | -45.4 | -40.6 | -62.0 | -49.8 | -42.7 | -50.3 | -41.0 | -37.2 |
+| dynamic_error_pct | % | <= 1 (stretch) | 4.91 | 4.84 | 5.87 | 4.74 | 5.82 | 6.03 | 4.56 | 4.68 | 6.97 |
+| dynamic_delay_ns | ns | | 7.2 | 6.2 | 3.6 | 8.0 | 3.5 | 5.4 | 8.0 | 5.7 | 1.4 |
+| untrimmed_error_pct | % | | 0.67 | 0.26 | 0.64 | 0.81 | 0.41 | 0.57 | 0.77 | 0.90 | 1.27 |
+| swing_ua | uA | | 33.15 | 33.17 | 32.89 | 32.96 | 32.99 | 32.73 | 33.34 | 33.24 | 32.97 |
+| tap_top_v | V | | 2.576 | 2.590 | 2.605 | 2.571 | 2.586 | 2.603 | 2.580 | 2.592 | 2.607 |
+| ladder_supply_slope | V/V | | 0.091 | 0.082 | 0.075 | 0.095 | 0.085 | 0.077 | 0.087 | 0.079 | 0.073 |
+| ladder_margin_mv | mV | | 597 | 548 | 491 | 613 | 564 | 506 | 579 | 531 | 473 |
+
+The supply at its largest input, split by part:
+
+| part | tt 27 C | tt 125 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|
+| modules, clamps included | 215.4 | 298.4 | 305.4 | 160.7 | 289.9 |
+| input cells | 132.1 | 129.7 | 125.3 | 137.4 | 134.9 |
+| reference cells | 39.0 | 39.6 | 36.9 | 42.8 | 43.6 |
+| ladder source | 3.0 | 3.0 | 2.6 | 3.5 | 3.6 |
+| bias mirrors and stand-ins | 89.5 | 102.2 | 101.3 | 85.5 | 104.3 |
+| total, uA | 479.1 | 572.9 | 571.5 | 430.0 | 576.2 |
+
+The schematic meets the supply row by 24 uA at worst, before the bias cell core (about 40 uA in the budget), the reference DAC currents and the wiring. The input cells draw twice their 60 uA allowance, and the bias mirrors that give every shifter cell its own 2 uA add about 50 uA, which the shared shifter bias is meant to remove. The peak lies at 1.1 to 1.5 V of input, not at a rail.
+
+Without wiring, the fundamental is still within 2.5 dB at 20 MHz at every condition, so f3db is a lower bound of 20 MHz. The assembled converter of extracted cells read only a little above 10 MHz (Kenseg architecture, section Bandwidth), so the wiring of the x and y nodes sets the speed, and the row is decided on the extracted block. The waveform departs from the static transfer far more than the bandwidth suggests: the dynamic error at 1 MHz is 4.6 to 7.0% of the swing against the 1% stretch row, because each segment overshoots as it leaves its clamp. The hd3 row holds at 27 C on the schematic (-41.0 dBc at ff), and misses at 125 C at tt and ff (-40.6 and -37.2 dBc), which the specification's row, run at 27 C, does not see. The untrimmed transfer stays within 1.3% of its endpoint line, which the tail and reference DACs have to trim to 0.5%.
+
+The top tap moves by 0.07 to 0.10 V per volt of supply through the output conductance of its pfet source, about 13 mV at 3.135 V. The supply_shift stretch row will judge it after trim, and a cascoded ladder source is the remedy if it does not hold.
+
+## Crossings
+
+dc and bw were run once outside CI on the schematic at the crossings of the specification's ranges, with `signoff sim` of a scratch configuration that holds the same cell, benches and includes with four corners of its own: ss at -40 C, ff at 125 C and 3.135 V, ss transistors with low resistors and capacitors, and ff transistors with high ones (the last two at 27 C and with the dict's codes of their process). No row missed there. The supply reached 567.9 uA at ff, 125 C and 3.135 V, where the ladder margin falls to 308 mV, and f3db stayed a lower bound of 20 MHz at all four. The untrimmed error was at most 1.07%.
+
+| crossing | idd_ua | ladder_margin_mv | untrimmed_error_pct | rel_db_20mhz |
+|---|---|---|---|---|
+| ss, -40 C | 411.8 | 613 | 0.81 | -1.82 |
+| ff, 125 C, 3.135 V | 567.9 | 308 | 1.07 | -2.25 |
+| ss, low resistors, 27 C | 484.9 | 537 | 0.34 | -0.81 |
+| ff, high resistors, 27 C | 477.6 | 557 | 1.03 | -1.12 |
+
+## Cost
+
+| bench | runs of ngspice per condition | CPU per condition |
+|---|---|---|
+| dc | 1 | 6 s |
+| bw | 2 | 19 s |
+| hd3 | 1 | 10 s |
+
+The times come from `signoff sim signoff/pwl8.toml BENCH --corner tt` on the schematic, on one machine. The whole pwl8 sign-off took 380 CPU seconds (61 s of wall time with eight cores free). hd3 runs at 12 conditions, because the specification's hd3 row runs at each corner at 27 C and the dynamic_error row at three temperatures.
