@@ -7,7 +7,10 @@ source [file join $here converter.tcl]
 source [file join $root lib kenseg params.tcl]
 
 namespace eval pwl8 {
-    variable parts {modules xmod input xin reference xref ladder XMiladder_tap}
+    # Parts of the supply split: the instance names of the schematic, and the inner nets of the
+    # extracted netlist, where signoff keeps a net's instance prefix unless its name is unique
+    variable parts {modules ^xmod input ^xin reference ^xref ladder ^XMiladder}
+    variable flat_parts {modules {^xmod\d+_} input {^xin\d+_} reference {^xref\d+_} ladder {^(pwl8_ladder_\S+|piladder)$}}
     variable settle_ns 150.0
     variable first_mhz 10.0
     variable dc_frequency 1.0
@@ -63,13 +66,41 @@ proc pwl8::codes {params process temp} {
     return [join $lines "\n"]
 }
 
+# Part of the converter that a line of its netlist belongs to
+# The schematic keeps the instances, whose names give the part. The extracted netlist is flat, and
+# there a device belongs to the part of the instance whose inner nets it touches, named INSTANCE_NET.
+proc pwl8::part_of {line flat} {
+    variable parts
+    variable flat_parts
+    if {!$flat} {
+        dict for {name pattern} $parts {
+            if {[regexp -nocase $pattern [lindex $line 0]]} {
+                return $name
+            }
+        }
+        return bias
+    }
+    foreach word [lrange $line 1 end] {
+        if {[string match *=* $word]} {
+            break
+        }
+        dict for {name pattern} $flat_parts {
+            if {[regexp -nocase $pattern $word]} {
+                return $name
+            }
+        }
+    }
+    return bias
+}
+
 # Netlist with a zero-volt source in the supply of every part of the converter
-# Only a netlist that keeps the converter's instances can be split, and every part must be found.
+# Every part must be found, in the instances of the schematic or the inner nets of the extracted netlist.
 proc pwl8::split_supply {netlist} {
     variable parts
     set out {}
     set inside 0
     set found [dict create]
+    set flat [expr {![regexp -nocase -line {^xmod\d} $netlist]}]
     foreach line [split $netlist "\n"] {
         if {[regexp -nocase {^\.subckt pwl8\s} $line]} {
             set inside 1
@@ -79,12 +110,7 @@ proc pwl8::split_supply {netlist} {
             }
             set inside 0
         } elseif {$inside && [regexp -nocase {^x} $line]} {
-            set part bias
-            dict for {name prefix} $parts {
-                if {[string match -nocase $prefix* [lindex $line 0]]} {
-                    set part $name
-                }
-            }
+            set part [part_of $line $flat]
             set words [lmap word $line {expr {$word eq "vdd" ? "vdd_$part" : $word}}]
             if {$words ne $line} {
                 dict set found $part 1

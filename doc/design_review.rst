@@ -28,7 +28,7 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
      - medium
      - A ladder from vdd to vss moves its top tap by 142 mV at 3.135 V. That is more than twice the reference DAC range, and about 3% of error after a trim at 3.3 V.
      - The ladder is fed by iladder from the bias cell, a bandgap voltage over a res_xhigh_po resistor, so every tap is a voltage times a resistor ratio. The tapped ladder of Section III-A is kept, with this feed in place of the supply.
-     - Not covered yet. pwl8 brings the supply_shift stretch row and ladder_margin_mv in its dc bench, and the 3.135 V crossing is run outside CI.
+     - Partly. The pwl8 dc bench reads the top tap as a labelled net and prints ladder_margin_mv (473 to 612 mV on the extracted block, 308 mV at ff, 125 C and 3.135 V) and the tap's change with the supply (0.07 to 0.10 V/V, about 13 mV at 3.135 V). The supply_shift stretch row comes with trim.
    * - R4
      - medium
      - A self-biased bias core can rest at zero current. The supply row then passes, and the trim divides a zero error by a zero swing.
@@ -78,12 +78,12 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
      - high
      - A clamp current read as a device current fails on the extracted netlist, where devices are renumbered. The ngspice error then voids every mod_dc figure and the module sign-off fails.
      - The clamps draw from their own pins, vdd_clamp and vss_clamp. Benches read pin currents and labelled net voltages only, the ladder margin included.
-     - Module sign-off rows, which all run on the extracted netlist and read only pin currents. The ladder margin comes with the pwl8 dc bench.
+     - Module sign-off rows, which all run on the extracted netlist and read only pin currents. The pwl8 dc bench reads the ladder margin on the labelled top tap, tap8, of the extracted block.
    * - C1
      - high
      - The dc, bw and hd3 benches run at mid-scale codes. At ss and 125 C the dc bench then sees Itail of 13.3 uA where the trim sets 17.1 uA, and reads 91 uA low, so a block that draws 680 uA when trimmed passes the 600 uA row. At ff and -40 C the bw bench runs near 7.8 uA instead of about 6 uA and reads fast.
-     - Not fixed yet. The suggested fix runs the dc supply figure, bw and hd3 at the codes that trim finds for the same corner and temperature, and fails when those codes are missing.
-     - Not covered yet. The pwl8 dc, bw and hd3 benches bring it, and the case stands in signoff/pending.
+     - Partly fixed. The pwl8 dc, bw and hd3 benches run at the tail codes of the parameter dict for their corner and temperature, and fail when the dict lacks them. The codes that trim finds replace them when trim exists.
+     - tests/pwl8.test holds the failure on a missing code. The case stands in signoff/pending until the benches run at trimmed codes.
    * - C2
      - high
      - A segment's step height is the X mirror current less the Y mirror current, built from paths carrying 2 to 10 uA. With 1% mismatch in each, the step has a sigma of 0.147 uA (3.7%), and neither DAC trims it. After four steps the output is 0.21 uA sigma off the endpoint line, 0.65% of swing against 0.10% in the budget, and moving the references to absorb it costs 17.5 mV sigma on top of the 13 mV offset.

@@ -1,8 +1,23 @@
 # Segment module layout
 
 source layout/lib/strip.tcl
+source lib/kenseg/schematic.tcl
 
-strip::cell module
+# Name the cell from MODULE_CELL, module at the symbol's pair width or module_w2p94 at 2.94 um
+set cell module
+if {[info exists ::env(MODULE_CELL)]} {
+    set cell $::env(MODULE_CELL)
+}
+if {$cell eq "module"} {
+    set pair_width [kenseg::schematic::module_width]
+} elseif {[regexp {^module_w(\d+(?:p\d+)?)$} $cell -> digits]
+        && [kenseg::schematic::variant [string map {p .} $digits]] eq $cell} {
+    set pair_width [string map {p .} $digits]
+} else {
+    error "module: $cell is neither module nor a pair-width variant such as module_w2p94"
+}
+
+strip::cell $cell
 
 # Open the nfet group on the substrate
 strip::group nfet vss
@@ -30,7 +45,7 @@ strip::add xmirror -w 1 -l 4 -gates [lrepeat [expr {$mxo_fingers + 1}] x] -colum
 
 # Place the input pair ABBA, sources on the outer columns
 # Each finger is half of the W that M1 and M2 have in the schematic.
-set pair_finger 1.35
+set pair_finger [expr {$pair_width / 2.0}]
 strip::add pair -w $pair_finger -l 4 \
     -gates {vinp | vrefp vrefp | vinp} \
     -columns {cs d1 d2 cs d2 d1 cs} \

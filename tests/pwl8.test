@@ -136,6 +136,14 @@ test pwl8-split-parts {every part gets its own supply, the module clamp drain to
         [regexp {xin1 vin a c vdd_input vss shin_np} $text] [regexp {XMiladder_tap8 tap8 p vdd_ladder vdd_ladder} $text] \
         [regexp {XMicut_p p p vdd_bias vdd_bias} $text] [regexp {Vpart_reference vdd vdd_reference 0\n.*\.ends} $text]
 } -result {1 1 1 1 1}
+# The extracted netlist is flat, and its inner nets carry the instance names.
+set flat ".subckt pwl8 vin iout vdd vss\nX0 xmod1_sxa xmod1_pc vdd vdd pfet w=4 l=8\nX1 vinp1 xin1_pb vdd vdd pfet w=1 l=2\nX2 vrefp1 xref1_pr vdd vdd pfet w=1 l=2\nX3 tap8 piladder vdd vdd pfet w=6 l=8\nX6 piladder piladder vdd vdd pfet w=6 l=8\nX4 icut_mod1 pwl8_bias_picut vdd vdd pfet w=2 l=4\nX5 vdd vdd vdd vdd pfet w=4 l=2\nC0 vdd xmod1_x 1f\n.ends"
+test pwl8-split-flat {every device of a flat netlist goes to the part whose inner nets it touches} -body {
+    set text [pwl8::split_supply $flat]
+    list [regexp {X0 xmod1_sxa xmod1_pc vdd_modules vdd_modules} $text] [regexp {X1 vinp1 xin1_pb vdd_input vdd_input} $text] \
+        [regexp {X2 vrefp1 xref1_pr vdd_reference} $text] [regexp {X3 tap8 piladder vdd_ladder} $text] [regexp {X6 piladder piladder vdd_ladder} $text] \
+        [regexp {X4 icut_mod1 pwl8_bias_picut vdd_bias} $text] [regexp {X5 vdd_bias vdd_bias} $text] [regexp {C0 vdd xmod1_x} $text]
+} -result {1 1 1 1 1 1 1 1}
 test pwl8-split-missing {a netlist without a ladder source fails} -body {
     pwl8::split_supply [string map {XMiladder_tap8 XMother} $small]
 } -returnCodes error -match glob -result {*no ladder in pwl8*}

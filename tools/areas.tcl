@@ -42,7 +42,10 @@ proc report_areas {path cells} {
     if {[catch {json::validate $text} valid] || !$valid} {
         error "areas: $path is not JSON"
     }
-    set report [json::json2dict $text]
+    # json::validate passes an object cut off after a value, which json2dict then refuses
+    if {[catch {json::json2dict $text} report]} {
+        error "areas: $path is not JSON"
+    }
     if {[catch {dict exists $report figures} found] || !$found} {
         error "areas: $path has no figures"
     }

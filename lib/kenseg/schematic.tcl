@@ -11,11 +11,12 @@ namespace eval kenseg::schematic {
     # Filter capacitor of every tap, cap_mim_m3_1 of side by side um
     variable cap_side 22
 
-    # Bias mirrors: current per unit, W and L of the nfet and pfet units
+    # Bias mirrors: current per unit, and W, L and finger count of the nfet and pfet units
+    # The finger counts are those of the layout cells pwl8_bias and pwl8_ladder.
     variable bias_units {
-        icut {current 2.0 nfet {2 4} pfet {2 4}}
-        ishift {current 1.0 nfet {1 4} pfet {1 4}}
-        iladder {current 3.0 nfet {3 4} pfet {24 8}}
+        icut {current 2.0 nfet {2 4 2} pfet {2 4 2}}
+        ishift {current 1.0 nfet {1 4 1} pfet {1 4 2}}
+        iladder {current 3.0 nfet {3 4 1} pfet {24 8 2}}
     }
 
     variable spacing 400
@@ -79,10 +80,13 @@ proc kenseg::schematic::place {symbol x y attributes nets} {
     return $lines
 }
 
-# One kit MOS device
+# One kit MOS device of total width W in nf fingers
 proc kenseg::schematic::mos {type name x y size drain gate source body} {
-    lassign $size width length
-    set attributes [list name=$name W=$width L=$length nf=1 mult=1 model=${type}_g5v0d10v5 spiceprefix=X]
+    lassign $size width length fingers
+    if {[llength $size] != 3 || ![string is integer -strict $fingers] || $fingers < 1} {
+        error "schematic: $name needs W, L and a finger count, not '$size'"
+    }
+    set attributes [list name=$name W=$width L=$length nf=$fingers mult=1 model=${type}_g5v0d10v5 spiceprefix=X]
     place sky130_fd_pr/${type}_g5v0d10v5.sym $x $y $attributes [dict create D $drain G $gate S $source B $body]
 }
 

@@ -47,7 +47,7 @@ Run the tests:
 | cells | SPICE schematics of the level shifter cells, written by tools/shifter_cells.tcl from the kind table |
 | layout | Magic Tcl layout generators |
 | benches | ngspice decks, the pwl8 bench command and the measurement code |
-| tools | generators of the device table, the placement study, the shifter cells, the area table, the bench parameters, the converter schematic and the netlists |
+| tools | generators of the device table, the placement study, the shifter cells, the area table, the bench parameters, the converter schematic and the netlists, and the pwl8 layout report |
 | signoff | sign-off configurations, copies of the locked limits, and the list of open items (pending) |
 | tests | tcltest suites, with tests/cases for the project's own inputs, tests/fixtures for files taken from elsewhere and tests/faults for fault patches |
 | doc | user guide, datasheet and design review table |
@@ -56,7 +56,7 @@ Run the tests:
 
 ## What cannot be done yet
 
-The converter pwl8 has its schematic (written by tools/schematic.tcl from the parameter dict and the placement study) and its dc, bw and hd3 benches, which run at the tail codes of the parameter dict with stand-ins for the bias cell (doc/pwl8.md). It has no layout, trim DACs or trim yet, so `signoff run signoff/pwl8.toml` ends in SIGNOFF OPEN with every binding row of the specification in signoff/pending, the bandwidth and supply rows with their schematic figures. The stretch rows hd3 and dynamic_error are printed with their schematic figures, and arctan_error and supply_shift as not measured.
+The converter pwl8 is drawn whole from the module variants, the shifter cells and its own bias, ladder and filter cells (layout/pwl8.tcl), and passes DRC, LVS and extraction. Its dc, bw and hd3 benches run on the extracted block at the tail codes of the parameter dict with stand-ins for the bias cell (doc/pwl8.md). It has no trim DACs or trim yet, so `signoff run signoff/pwl8.toml` ends in SIGNOFF OPEN with the trim, temperature, Monte Carlo and code rows in signoff/pending. The bandwidth row misses at ss and 125 C (9.80 MHz) and the area row by four times (232,064 um2), and both are pending with their figures. The supply row is met at the dict's codes, and the review case of signoff/pending keeps it open until kbias and trim exist. The stretch rows hd3 and dynamic_error are printed as missed, and arctan_error and supply_shift as not measured.
 
 The bias cell kbias is not built, and has no sign-off configuration yet.
 
@@ -68,4 +68,4 @@ The level shifter cells are drawn and signed off for DRC and LVS with the module
 
 The segment module misses two of its own rows after extraction (curvature at -40 C and delay) and its glitch stretch row, and doc/module.md gives its figures.
 
-The faults for a shorted ladder tap and an opened tail DAC leg come with the parts that they test, and stand in signoff/pending until then.
+The fault for an opened tail DAC leg comes with the DACs, and stands in signoff/pending until then. The shorted ladder tap is a fault of the pwl8 sign-off.

@@ -25,6 +25,8 @@ When a clipping node's current runs the other way, the node is held by a clamp. 
 
 The tail is four units of the tail reference device and each sink one, so Itail is four times the `itail` current. The benches read the clamp currents at `vdd_clamp` and `vss_clamp`, because the devices are renumbered in the extracted netlist.
 
+The pair width is the schematic parameter `wpair`, 2.7 um by default in the template of xschem/module.sym, and the pwl8 schematic uses one variant of the module for every pair width of its parameter dict (module_w2p94 for 2.94 um). `make layout` draws each variant with layout/module.tcl, which takes the cell name from MODULE_CELL and splits the width over the two fingers of M1 and M2, and signoff/module.toml checks each by DRC, LVS and extraction, while the benches run on `module` alone. Note that LVS accepts a width within 1% of the schematic, so a layout drawn at 2.93 um passes as module_w2p94.
+
 ## Benches
 
 The benches are plain ngspice decks that `signoff` runs on the extracted netlist. mod_level holds the sweeps that the level and clamp rows read, so a fault that only moves the levels reruns that bench alone, and mod_dc holds the rest. The tail reference follows the bias law that the bias cell must provide, 2.6 uA * (T / 300.15 K)^1.75, which holds the pair gm near the target from -40 to 125 C. The tail DAC setting is modelled as a scale on that current from 0.65 to 1.35, in steps of 1.1%.

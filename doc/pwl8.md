@@ -1,6 +1,6 @@
 # Converter pwl8
 
-pwl8 is the eight-segment converter of the linear target. Each segment is a segment module whose input comes from an input shifter cell and whose reference comes from a reference shifter cell on a tap of the ladder. The module outputs are wired together into `iout`, so the output current is the sum of eight clipped transconductors. The schematic holds no trim DACs yet, so the tail reference of every module is a port of its own.
+pwl8 is the eight-segment converter of the linear target. Each segment is a segment module whose input comes from an input shifter cell and whose reference comes from a reference shifter cell on a tap of the ladder. The module outputs are wired together into `iout`, so the output current is the sum of eight clipped transconductors. The block holds no trim DACs yet, so the tail reference of every module is a port of its own. It is laid out whole from the drawn cells and signed off after extraction.
 
 ## Circuit
 
@@ -31,6 +31,36 @@ The ladder is a string of res_xhigh_po bars, 0.35 um wide, from vss to the top t
 | iladder | input | ladder current, about 3 uA, sunk into the block |
 | vdd, vss | supply | 3.3 V and ground |
 
+## Layout
+
+layout/pwl8.tcl draws pwl8 from build/netlist/pwl8.spice, so the layout places exactly the instances of the schematic and joins exactly its nets. It reads the port labels of every cell from its .mag file and knows nothing else of the cells' insides, so a redrawn cell drops in. The floorplan is a row of eight segment columns, ordered along the ladder, above a band of buses and a bottom row of three cells of its own:
+
+| cell | generator | content |
+|---|---|---|
+| module_wNNN | layout/module.tcl with MODULE_CELL=module_wNNN | the module at the pair width of its segment |
+| shin_KIND, shref_KIND | layout/shifters.tcl | input and reference shifters |
+| pwl8_bias | layout/pwl8_bias.tcl | the icut and ishift mirrors and their 31 copies |
+| pwl8_ladder | layout/pwl8_ladder.tcl | the ladder bars and the iladder mirror with its source |
+| pwl8_filter | layout/pwl8_filter.tcl | the eight MIM capacitors, drawn by Magic's device generator |
+
+A column holds the module at the bottom and the reference cell and, for the first segment of an input group, the input cell above it. Segments 6 and 7 share the np input cell of column 6. Every cell brings its ports out on met3 trunks in its own channel, and the top cell joins them in three levels. A met4 stub runs from each trunk to a met3 riser in a channel on the right of the column, each stub at a height of its own. A net that reaches more than one column or the bottom row runs on a met4 bus of its own in the band, and its risers come down (or, from the bottom row, up) to it. The bottom row's cells have a channel on each side, and the capacitors' top plates rise straight to their buses. Every bus and every port is labelled in the top cell, so a bench can probe any tap or bus net. Nets inside a cell keep the cell's name in the extracted netlist (xmod3_x, for example), unless their name is unique.
+
+tools/layout_report.tcl reads the drawn layout and the extracted netlist and gives the figures below. The tests of tests/layout.test draw a two-segment converter from a fixture netlist and check its port labels, and tests/layout_report.test holds the report against hand figures.
+
+| figure | value |
+|---|---|
+| area (bounding box) | 231,662 um2 (signoff reads 232,064 um2 from the GDS) |
+| eight segment columns, the box of each | 89,295 um2 |
+| bias, ladder and filter cells | 9,525 um2 |
+| top routing and spacing | 132,842 um2 |
+| gate area, dummies included | 12,488 um2, 5.4% of the area |
+| wiring on vin and iout | 345.6 and 376.9 fF |
+| wiring on x and y of module 1 | 37.4 and 41.0 fF (37.2 and 40.9 fF in the module alone) |
+
+The area is four times the specification's row. The columns alone take 1.5 times it, because the cells are sparse and each carries its rings and channel, and the routing takes more than the cells: the band holds 44 buses across the whole width, and the bottom row is far shorter than the columns. The wiring of the clipping nodes x and y is the module's own, and the long vin and iout buses add little to a node driven by a source or a 50 ohm load.
+
+The fault tests/faults/ladder_tap_short.patch joins the buses of taps 3 and 4 in the generator, and LVS of pwl8 fails on it (a [[fault]] entry of signoff/pwl8.toml).
+
 ## Benches
 
 The three benches are commands, `tclsh benches/pwl8.tcl dc|bw|hd3`, because the tail codes differ from condition to condition and a plain deck cannot read the condition it runs at. The command writes each deck from the testbench benches/pwl8_tb.sp and one control block (benches/pwl8_dc.sp or benches/pwl8_sine.sp), with the tail codes of the condition from the parameter dict, and runs ngspice once or twice. It stops with an error when the dict has no code for the condition.
@@ -52,7 +82,42 @@ tests/converter.test holds the Fourier, interpolation and delay code against han
 
 ## Measured figures
 
-The figures below were made by `signoff run signoff/pwl8.toml` on the schematic netlist, at the commit that added this guide, with wiring left out. pwl8 has no layout yet, so every binding row stays in signoff/pending with its figure.
+The figures below were made by `signoff run signoff/pwl8.toml` on the netlist that Magic extracted from the drawn pwl8 (wiring capacitance, no wiring resistance), at the commit that drew it. DRC, LVS, PEX and the ladder fault passed, and the run ended in SIGNOFF OPEN. hd3 and dynamic_error at 27 C come from the runs of the specification's hd3 row, and dynamic_error at -40 and 125 C from the row dynamic_error_temp.
+
+| figure | unit | row | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C | ff -40 C | ff 27 C | ff 125 C |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| idd_ua | uA | <= 600 | 419.9 | 479.5 | 573.5 | 417.3 | 479.3 | 575.2 | 433.1 | 492.3 | 581.8 |
+| idd_at_v | V | | 1.12 | 1.16 | 1.48 | 1.12 | 1.14 | 1.24 | 1.12 | 1.16 | 1.52 |
+| f3db_mhz | MHz | >= 10 | 10.75 | 12.41 | 11.18 | 10.81 | 12.24 | 9.80 | 10.49 | 12.38 | 12.09 |
+| rel_db_10mhz | dB | | -2.34 | -1.23 | -2.30 | -2.28 | -1.34 | -3.12 | -2.56 | -1.21 | -1.81 |
+| rel_db_20mhz or 5mhz | dB | | -8.73 | -6.92 | -6.65 | -8.71 | -7.02 | +0.89 (5 MHz) | -8.90 | -7.01 | -6.16 |
+| hd3_dbc | dBc | <= -40 (stretch, 27 C) | -41.5 | -35.5 | -32.3 | -43.2 | -37.5 | -33.3 | -40.2 | -34.4 | -30.7 |
+| dynamic_error_pct | % | <= 1 (stretch) | 5.14 | 6.87 | 8.61 | 5.35 | 6.83 | 8.68 | 5.03 | 6.65 | 8.61 |
+| dynamic_delay_ns | ns | | 19.6 | 10.8 | 8.6 | 19.2 | 11.5 | 11.1 | 20.9 | 12.1 | 9.6 |
+| untrimmed_error_pct | % | | 0.63 | 0.29 | 0.66 | 0.85 | 0.26 | 0.65 | 0.78 | 0.74 | 1.12 |
+| swing_ua | uA | | 33.20 | 33.20 | 32.93 | 33.00 | 33.04 | 32.79 | 34.35 | 34.31 | 34.06 |
+| tap_top_v | V | | 2.576 | 2.590 | 2.606 | 2.572 | 2.587 | 2.603 | 2.580 | 2.593 | 2.607 |
+| ladder_supply_slope | V/V | | 0.091 | 0.082 | 0.075 | 0.095 | 0.085 | 0.077 | 0.087 | 0.079 | 0.073 |
+| ladder_margin_mv | mV | | 597 | 548 | 490 | 612 | 563 | 505 | 579 | 530 | 473 |
+
+The supply at its largest input, split by part. The ladder part counts the iladder mirror with the ladder source here and on the schematic of this commit (about 6 uA); the schematic figures of the earlier commit below count the source alone.
+
+| part | tt 27 C | tt 125 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|
+| modules, clamps included | 215.5 | 298.5 | 301.7 | 162.7 | 292.0 |
+| input cells | 132.3 | 129.9 | 131.8 | 137.6 | 137.0 |
+| reference cells | 39.0 | 39.7 | 37.6 | 42.2 | 43.3 |
+| ladder and its mirror | 6.0 | 6.1 | 5.3 | 7.1 | 7.1 |
+| bias mirrors and stand-ins | 86.5 | 99.3 | 98.8 | 83.5 | 102.3 |
+| total, uA | 479.5 | 573.5 | 575.2 | 433.1 | 581.8 |
+
+The extracted block meets the supply row by 18 uA at worst (ff, 125 C), before the bias cell core (about 40 uA in the budget), the reference DAC currents and the trimmed codes, so the row stays open in the review case of signoff/pending until the benches run at trimmed codes with kbias in place. The input cells draw twice their 60 uA allowance, and the bias mirrors that give every shifter cell its own 2 uA add about 50 uA, which the shared shifter bias is meant to remove. The peak lies at 1.1 to 1.5 V of input, not at a rail.
+
+The bandwidth row is missed at ss and 125 C (9.80 MHz) and met by 0.5 to 2.4 MHz at the other conditions. The schematic reads above 20 MHz at every condition, so the wiring sets the speed, as the probe of the assembled cells found (Kenseg architecture, section Bandwidth). The clipping nodes x and y of every module carry 37 and 41 fF of wiring. The waveform departs from the static transfer far more than the bandwidth suggests: after the best pure delay, the output at 1 MHz still departs by 5.0 to 8.7% of the swing against the 1% stretch row, because each segment overshoots as it leaves its clamp, and hd3 misses the -40 dBc stretch row at 27 C by 2.5 to 5.6 dB. The untrimmed transfer stays within 1.12% of its endpoint line, which the tail and reference DACs have to trim to 0.5%.
+
+### On the schematic
+
+The figures below were made by `signoff run signoff/pwl8.toml` on the schematic netlist of commit 6a6ba99, before pwl8 was laid out, with wiring left out.
 
 | figure | unit | row | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C | ff -40 C | ff 27 C | ff 125 C |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -70,40 +135,29 @@ The figures below were made by `signoff run signoff/pwl8.toml` on the schematic 
 | ladder_supply_slope | V/V | | 0.091 | 0.082 | 0.075 | 0.095 | 0.085 | 0.077 | 0.087 | 0.079 | 0.073 |
 | ladder_margin_mv | mV | | 597 | 548 | 491 | 613 | 564 | 506 | 579 | 531 | 473 |
 
-The supply at its largest input, split by part:
-
-| part | tt 27 C | tt 125 C | ss 125 C | ff -40 C | ff 125 C |
-|---|---|---|---|---|---|
-| modules, clamps included | 215.4 | 298.4 | 305.4 | 160.7 | 289.9 |
-| input cells | 132.1 | 129.7 | 125.3 | 137.4 | 134.9 |
-| reference cells | 39.0 | 39.6 | 36.9 | 42.8 | 43.6 |
-| ladder source | 3.0 | 3.0 | 2.6 | 3.5 | 3.6 |
-| bias mirrors and stand-ins | 89.5 | 102.2 | 101.3 | 85.5 | 104.3 |
-| total, uA | 479.1 | 572.9 | 571.5 | 430.0 | 576.2 |
-
-The schematic meets the supply row by 24 uA at worst, before the bias cell core (about 40 uA in the budget), the reference DAC currents and the wiring. The input cells draw twice their 60 uA allowance, and the bias mirrors that give every shifter cell its own 2 uA add about 50 uA, which the shared shifter bias is meant to remove. The peak lies at 1.1 to 1.5 V of input, not at a rail.
-
-Without wiring, the fundamental is still within 2.5 dB at 20 MHz at every condition, so f3db is a lower bound of 20 MHz. The assembled converter of extracted cells read only a little above 10 MHz (Kenseg architecture, section Bandwidth), so the wiring of the x and y nodes sets the speed, and the row is decided on the extracted block. The waveform departs from the static transfer far more than the bandwidth suggests: the dynamic error at 1 MHz is 4.6 to 7.0% of the swing against the 1% stretch row, because each segment overshoots as it leaves its clamp. The hd3 row holds at 27 C on the schematic (-41.0 dBc at ff), and misses at 125 C at tt and ff (-40.6 and -37.2 dBc), which the specification's row, run at 27 C, does not see. The untrimmed transfer stays within 1.3% of its endpoint line, which the tail and reference DACs have to trim to 0.5%.
+Without wiring, the fundamental is still within 2.5 dB at 20 MHz at every condition, so f3db is a lower bound of 20 MHz there.
 
 The top tap moves by 0.07 to 0.10 V per volt of supply through the output conductance of its pfet source, about 13 mV at 3.135 V. The supply_shift stretch row will judge it after trim, and a cascoded ladder source is the remedy if it does not hold.
 
 ## Crossings
 
-dc and bw were run once outside CI on the schematic at the crossings of the specification's ranges, with `signoff sim` of a scratch configuration that holds the same cell, benches and includes with four corners of its own: ss at -40 C, ff at 125 C and 3.135 V, ss transistors with low resistors and capacitors, and ff transistors with high ones (the last two at 27 C and with the dict's codes of their process). No row missed there. The supply reached 567.9 uA at ff, 125 C and 3.135 V, where the ladder margin falls to 308 mV, and f3db stayed a lower bound of 20 MHz at all four. The untrimmed error was at most 1.07%.
+dc and bw were run once outside CI at the crossings of the specification's ranges, with `signoff sim` of a scratch configuration that holds the same cell, benches and includes with four corners of its own: ss at -40 C, ff at 125 C and 3.135 V, ss transistors with low resistors and capacitors, and ff transistors with high ones (the last two at 27 C, with the dict's codes of their process). On the extracted block no row missed there, but the bandwidth at ff, 125 C and 3.135 V is only 0.23 MHz above the row, and the ladder margin falls to 308 mV there.
 
-| crossing | idd_ua | ladder_margin_mv | untrimmed_error_pct | rel_db_20mhz |
-|---|---|---|---|---|
-| ss, -40 C | 411.8 | 613 | 0.81 | -1.82 |
-| ff, 125 C, 3.135 V | 567.9 | 308 | 1.07 | -2.25 |
-| ss, low resistors, 27 C | 484.9 | 537 | 0.34 | -0.81 |
-| ff, high resistors, 27 C | 477.6 | 557 | 1.03 | -1.12 |
+| crossing | idd_ua | ladder_margin_mv | untrimmed_error_pct | f3db_mhz | schematic idd_ua | schematic rel_db_20mhz |
+|---|---|---|---|---|---|---|
+| ss, -40 C | 417.3 | 612 | 0.85 | 10.81 | 411.8 | -1.82 |
+| ff, 125 C, 3.135 V | 571.1 | 308 | 0.97 | 10.23 | 567.9 | -2.25 |
+| ss, low resistors, 27 C | 489.5 | 536 | 0.28 | 12.59 | 484.9 | -0.81 |
+| ff, high resistors, 27 C | 482.1 | 556 | 0.84 | 12.07 | 477.6 | -1.12 |
+
+The schematic columns come from the same runs on the schematic of commit 6a6ba99, where f3db was a lower bound of 20 MHz at all four.
 
 ## Cost
 
-| bench | runs of ngspice per condition | CPU per condition |
-|---|---|---|
-| dc | 1 | 6 s |
-| bw | 2 | 19 s |
-| hd3 | 1 | 10 s |
+| bench | runs of ngspice per condition | CPU per condition, extracted | CPU per condition, schematic |
+|---|---|---|---|
+| dc | 1 | 55 s | 6 s |
+| bw | 2 | 106 s | 19 s |
+| hd3 | 1 | 66 s | 10 s |
 
-The times come from `signoff sim signoff/pwl8.toml BENCH --corner tt` on the schematic, on one machine. The whole pwl8 sign-off took 380 CPU seconds (61 s of wall time with eight cores free). hd3 runs at 12 conditions, because the specification's hd3 row runs at each corner at 27 C and the dynamic_error row at three temperatures.
+The times come from `signoff sim signoff/pwl8.toml BENCH --corner tt` at the three temperatures, on one machine with other runs beside them. The whole sign-off of the extracted pwl8 took 2,136 CPU seconds (5 min 51 s of wall time with eight cores), benches, DRC, LVS, extraction and the ladder fault together. hd3 runs at 9 conditions, because the specification's hd3 row and the dynamic_error row run at each corner at 27 C and the dynamic_error_temp row at -40 and 125 C.
