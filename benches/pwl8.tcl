@@ -127,18 +127,23 @@ proc pwl8::split_supply {netlist} {
     join $out "\n"
 }
 
-# Run one deck in the run folder and fail on any ngspice error
-proc pwl8::simulate {folder name text} {
+# Write a deck into the run folder, with the start-up file that signoff gives its own runs
+# when the run does not come from signoff
+proc pwl8::prepare {folder name text} {
     global env
     if {![info exists env(SPICE_USERINIT_DIR)]} {
         set handle [open [file join $folder .spiceinit] w]
         puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
         close $handle
     }
-    set deck [file join $folder $name.sp]
-    set handle [open $deck w]
+    set handle [open [file join $folder $name.sp] w]
     puts $handle $text
     close $handle
+}
+
+# Run one deck in the run folder and fail on any ngspice error
+proc pwl8::simulate {folder name text} {
+    prepare $folder $name $text
     set here [pwd]
     cd $folder
     set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]

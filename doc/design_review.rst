@@ -123,7 +123,7 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
      - high
      - The CI table came to 128 CPU-minutes on the slower machine, past the 60-minute limit on two cores, and a stepping trim search at 15 s buys fewer DC points than its own error check needs, so 55 trims would take at least 68 CPU-minutes.
      - Trim solves each segment's two codes from two short sweeps and checks the error densely only near the breakpoints and centres. The bw bench runs 10 MHz and one more frequency. A stand-in of the trim search is timed on the extracted pwl8 before the DACs are drawn, and the CI budget is rewritten from it.
-     - Not covered yet. The pwl8 layout brings the timed stand-in of the trim search. The pwl8 dc, bw and hd3 benches run in CI on the schematic, and the closing note of each change gives the two-core time of a clean clone.
+     - Partly. The stand-in of the trim search on the extracted pwl8 (pwl8 guide, Trim cost) takes 37.4 s of CPU after the load with one quasi-static transient and 791 s with DC sweeps, so the 15 s budget is missed and 55 trims would take 38 to 50 CPU-minutes; the case stands in signoff/pending. The pwl8 dc, bw and hd3 benches run in CI on the extracted block, and the closing note of each change gives the two-core time of a clean clone.
    * - T2
      - medium
      - Eight input loads at twice 60 fF times 84.8 V/us need 81 uA against the 60 uA input-cell allowance, and eight modules at the 50 uA module_current row would draw 400 uA against 320 uA, so a converter that meets every own row could draw 622 uA.

@@ -47,7 +47,7 @@ Run the tests:
 | cells | SPICE schematics of the level shifter cells, written by tools/shifter_cells.tcl from the kind table |
 | layout | Magic Tcl layout generators |
 | benches | ngspice decks, the pwl8 bench command and the measurement code |
-| tools | generators of the device table, the placement study, the shifter cells, the area table, the bench parameters, the converter schematic and the netlists, and the pwl8 layout report |
+| tools | generators of the device table, the placement study, the shifter cells, the area table, the bench parameters, the converter schematic and the netlists, the pwl8 layout report and the trim cost study |
 | signoff | sign-off configurations, copies of the locked limits, and the list of open items (pending) |
 | tests | tcltest suites, with tests/cases for the project's own inputs, tests/fixtures for files taken from elsewhere and tests/faults for fault patches |
 | doc | user guide, datasheet and design review table |

@@ -152,6 +152,21 @@ dc and bw were run once outside CI at the crossings of the specification's range
 
 The schematic columns come from the same runs on the schematic of commit 6a6ba99, where f3db was a lower bound of 20 MHz at all four.
 
+## Trim cost
+
+Trim is not written yet, so its cost was measured on a stand-in of the search on the extracted block at tt and 27 C: `signoff sim tools/trim_cost.toml trim_cost --corner tt --out build/trimcost/out` runs tools/trim_cost.tcl, which copies the extracted netlist with a voltage source in series with the gate of every reference follower (the stand-in for a reference code, moved at 1.6 mV a step) and drives every tail reference from a source that stands in for its tail code. The search measures the swing, then reads every segment at its centre and 0.1 V either side, from segment 8 down, at two tail and two reference codes either side of its start in a coarse pass and again in a fine pass, and checks the result over the whole input. It runs one ngspice process in pipe mode with one thread, and reads its CPU after each step. Two ways of measuring were tried: (a) DC sweeps of vin from 0.3 V with alter between them, and (b) one quasi-static transient in which vin ramps at 1 V/ms and the codes step at set times, each ramped over 10 us and held 20 us before the output is read.
+
+| figure | sweeps (a) | ramp (b) |
+|---|---|---|
+| model load, empty deck | 3.7 s | 3.7 s |
+| first analysis | 18.0 s | 5.6 s |
+| CPU per segment, both passes | 93.8 s | 2.9 s (6.3 s for segment 8, with the return to the top before the fine pass) |
+| whole search after the load | 791 s (34 analyses) | 37.4 s (1,209 time points) |
+| largest difference from a 20 mV DC sweep at the same codes, 0.3 to 3.0 V | below 1e-10 uA (the same analysis) | 38.1 nA, 0.115% of the 33.2 uA swing |
+| largest difference from a 2 mV DC sweep at the final codes | 3.3 nA | 2.1 nA, 0.006% |
+
+The ramp is about 21 times cheaper, and within 2.1 nA of a fine sweep. Its 38 nA against the 20 mV sweep is that sweep's own interpolation error at the knee near 0.31 V, where the slope jumps from 4.3 to 12.1 uA/V. A fresh DC sweep costs 18 to 20 s whatever its length, because each of its first points falls back to gmin stepping, so a search built from sweeps cannot approach the budget. The ramp pays its operating point once, then about 1.5 to 2.2 s per volt of input travel. Over eight runs on a shared machine the ramp search took 36.5 to 49.4 s after the load (the table gives the last run), against the 15 s that one trim may take. The operating point and the two full-range ramps (swing and final check) already cost 13.9 s, so the search misses its budget by more than twice even with a single pass.
+
 ## Cost
 
 | bench | runs of ngspice per condition | CPU per condition, extracted | CPU per condition, schematic |
