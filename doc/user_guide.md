@@ -114,6 +114,9 @@ Size still models the first module's devices (W/L 4/2 loads and 2/4 tail units),
 | schematic.test | the committed pwl8 schematic against a rebuild, the ladder and the module variants against hand figures, and the wiring of the pwl8 netlist against the placement |
 | converter.test | the Fourier, bandwidth, harmonic, dynamic-error and endpoint-error code of the pwl8 benches against hand figures |
 | pwl8.test | the pwl8 benches on an ideal converter with known lags, delays and harmonics, an RC low-pass held against its ac analysis, and hand-made dc tables |
+| layout.test | the pwl8 layout generator on a two-segment fixture and the port labels of the drawn pwl8 |
+| layout_report.test | the area split, gate area and wiring capacitance of tools/layout_report.tcl against hand figures |
+| trim_cost.test | the reference stand-ins, the search plan and the worst difference of the trim cost study |
 
 The prediction sweeps read Vmin where the pair current falls 2% below its value at 2.45 V common mode, and Vmax where the slope at balance falls 2%. The prediction and schematic tests need the netlists, so `make test` builds them first.
 
