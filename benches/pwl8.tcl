@@ -5,6 +5,7 @@ set root [file dirname $here]
 source [file join $here measure.tcl]
 source [file join $here converter.tcl]
 source [file join $root lib kenseg params.tcl]
+source [file join $root lib kenseg ngspice.tcl]
 
 namespace eval pwl8 {
     # Parts of the supply split: the instance names of the schematic, and the inner nets of the
@@ -127,23 +128,9 @@ proc pwl8::split_supply {netlist} {
     join $out "\n"
 }
 
-# Write a deck into the run folder, with the start-up file that signoff gives its own runs
-# when the run does not come from signoff
-proc pwl8::prepare {folder name text} {
-    global env
-    if {![info exists env(SPICE_USERINIT_DIR)]} {
-        set handle [open [file join $folder .spiceinit] w]
-        puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-        close $handle
-    }
-    set handle [open [file join $folder $name.sp] w]
-    puts $handle $text
-    close $handle
-}
-
 # Run one deck in the run folder and fail on any ngspice error
 proc pwl8::simulate {folder name text} {
-    prepare $folder $name $text
+    kenseg::ngspice::prepare $folder $name $text
     set here [pwd]
     cd $folder
     set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]

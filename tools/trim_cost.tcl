@@ -103,7 +103,7 @@ proc trimcost::cpu {process} {
 
 # Start ngspice in pipe mode on a deck and wait until the deck is loaded
 proc trimcost::open_session {folder name text} {
-    pwl8::prepare $folder $name $text
+    kenseg::ngspice::prepare $folder $name $text
     set log [open [file join $folder $name.log] w]
     set here [pwd]
     cd $folder
