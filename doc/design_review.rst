@@ -144,3 +144,8 @@ Section numbers refer to A Programmable Piecewise Linear Large-Signal CMOS Ampli
      - The placement counted the reference drop as a lever, but the tap sits at the centre less the drop, so the shifted reference is the centre plus the input shift whatever the drop. Sharing input cells then has no device behind it, and the budgets counted seven input loads where eight segments each need a follower.
      - The drop is sized for the tap range and the reference DAC only, and the budgets count eight input loads. The second placement study places all eight segments with the nfet module and seven input cells, segments 6 and 7 sharing one np cell.
      - The placement study on the extracted cells (placement guide), and the pwl8 schematic, which wires segments 6 and 7 to one np input cell and every ladder tap to its reference cell as the study places them (tests/schematic.test).
+   * - M1
+     - medium
+     - Mismatch of the iladder mirror and ladder bars scales every tap, and with the shifter cells moves segment centres beyond the 93.7 mV refdac range.
+     - Range set when the DACs are drawn.
+     - pwl8 mc_yield, open in signoff/pending.

@@ -19,7 +19,7 @@ The schematic xschem/pwl8.sch is written by `tclsh tools/schematic.tcl pwl8` fro
 
 The module schematic takes its pair width as the parameter `wpair`, whose default of 2.7 um is in the template of xschem/module.sym. `make netlist` writes build/netlist/module.spice at the default width for the module sign-off, and build/netlist/pwl8.spice with one module variant for every pair width of the parameter dict and the shifter cells. Segments 5 to 8 sit behind nfet followers whose gain is 0.81 to 0.84, so their pairs are wider for the same gm.
 
-The ladder is a string of res_xhigh_po bars, 0.35 um wide, from vss to the top tap, with a tap at every voltage of the placement. A pfet source (W/L 24/8) mirrored from the `iladder` input feeds its top with about 3 uA. Every tap has a cap_mim_m3_1 of 22 by 22 um (about 1 pF) to vss. The bias cell will make `iladder` as a bandgap voltage over a res_xhigh_po bar of the same width, so every tap is a resistor ratio times that voltage. `icut` and `ishift` come in once each, into an nfet diode whose copy feeds a pfet diode, and pfet copies of that diode feed the `icut` input of every module and shifter cell (23 of 2 uA) and the `ishift` input of every reference cell (8 of 1 uA).
+The ladder is a string of res_xhigh_po bars, 0.35 um wide, from vss to the top tap, with a tap at every voltage of the placement. A pfet source (W/L 24/8) mirrored from the `iladder` input feeds its top with about 3 uA. Every tap has a cap_mim_m3_1 of 22 by 22 um (about 1 pF) to vss. The bias cell will make `iladder` as a bandgap voltage over a res_xhigh_po bar of the same width, so every tap is nominally a resistor ratio times that voltage. Mismatch of the `iladder` mirror and of the ladder bars moves every tap, mostly as a common scale, and the reference DACs must trim that move as well. `icut` and `ishift` come in once each, into an nfet diode whose copy feeds a pfet diode, and pfet copies of that diode feed the `icut` input of every module and shifter cell (23 of 2 uA) and the `ishift` input of every reference cell (8 of 1 uA).
 
 | port | direction | description |
 |---|---|---|
